@@ -1,0 +1,26 @@
+PYTHON ?= python3
+PAIRS = pair_n pair_p
+GDS = $(PAIRS:%=build/gds/%.gds)
+
+.PHONY: all layout layout-check test signoff clean
+
+all: layout
+
+layout:
+	$(PYTHON) -m jurna.layout --pairs cells/pairs.toml --gds build/gds --netlist build/netlist
+
+layout-check:
+	$(PYTHON) -m jurna.layout.check $(GDS) --report build/reports/layout_check.txt
+
+signoff:
+	signoff run signoff/r2r_opamp.toml
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) layout-check
+	$(MAKE) signoff
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
