@@ -1,8 +1,9 @@
 PYTHON ?= python3
+TIMED = scripts/timed
 PAIRS = pair_n pair_p
 GDS = $(PAIRS:%=build/gds/%.gds)
 
-.PHONY: all layout layout-check test signoff clean
+.PHONY: all layout layout-check signoff test clean
 
 all: layout
 
@@ -15,10 +16,11 @@ layout-check:
 signoff:
 	signoff run signoff/r2r_opamp.toml
 
-test: all
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) layout-check
-	$(MAKE) signoff
+test:
+	$(TIMED) layout $(MAKE) all
+	$(TIMED) pytest $(PYTHON) -m pytest -q tests
+	$(TIMED) layout-check $(MAKE) layout-check
+	$(TIMED) signoff $(MAKE) signoff
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

@@ -23,6 +23,7 @@ class Finger:
     box: kdb.Box
     area: int                 # nm2
     centre: tuple             # gate-area centroid, nm
+    vertical: bool            # source and drain lie left and right of the gate
 
     @property
     def dummy(self):
@@ -118,14 +119,17 @@ def extract(layout, top):
         for gate in gate_layer.merged().each():
             at = inner_point(gate)
             gate_net = l2n.probe_net(poly, at)
-            sides = [l2n.probe_net(sd_layer, inner_point(strip))
-                     for strip in sd_layer.interacting(kdb.Region(gate)).merged().each()]
+            strips = list(sd_layer.interacting(kdb.Region(gate)).merged().each())
+            sides = [l2n.probe_net(sd_layer, inner_point(strip)) for strip in strips]
             if gate_net is None or len(sides) != 2 or None in sides:
                 raise CheckError(f"{kind} gate at {gate.bbox()} nm does not extract "
                                  "with one gate net and two diffusion nets")
+            box = gate.bbox()
+            beside = all(s.bbox().right <= box.left or s.bbox().left >= box.right
+                         for s in strips)
             fingers.append(Finger(kind, _net_name(gate_net), _net_name(sides[0]),
-                                  _net_name(sides[1]), gate.bbox(), gate.area(),
-                                  centroid(gate)))
+                                  _net_name(sides[1]), box, gate.area(),
+                                  centroid(gate), beside))
 
     devices = sum(1 for circuit in l2n.netlist().each_circuit()
                   for _ in circuit.each_device())
@@ -238,8 +242,8 @@ def check_gds(path):
 
 def rows_of(fingers, result):
     rows = []
-    for finger in sorted(fingers, key=lambda f: f.box.bottom):
-        if finger.box.height() <= finger.box.width():
+    for finger in sorted(fingers, key=lambda f: -f.box.top):
+        if not finger.vertical:
             result.failures.append(f"gate at {finger.box} is not drawn vertically")
             return []
         for row in rows:

@@ -56,8 +56,8 @@ def check_spec(spec):
         raise PairError(f"{spec.name}: fingers are drawn at the tabled width of "
                         f"{FINGER_W_UM} um, not {spec.w_um} um")
     kit.check_length(spec.device, spec.l_um, spec.w_um, spec.kit)
-    l_nm = round(spec.l_um * 1000)
-    if l_nm % ly.GRID:
+    l_nm = spec.l_um * 1000
+    if abs(l_nm - ly.GRID * round(l_nm / ly.GRID)) > 1e-6:
         raise PairError(f"{spec.name}: L = {spec.l_um} um is off the {ly.GRID} nm grid")
 
 

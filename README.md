@@ -1,0 +1,37 @@
+# Jurna
+
+Jurna sizes and lays out a rail-to-rail CMOS operational amplifier (`r2r_opamp`) on SKY130 from a written specification. It characterises the kit's transistors into gm/ID tables, sizes the amplifier with a noise budget traced to each device, draws the layout with its own generators and router, and hands the result to `signoff` for DRC, LVS, extraction and re-simulation.
+
+The first cells built are the two low-threshold input pairs, `pair_n` (nfet_01v8_lvt) and `pair_p` (pfet_01v8_lvt). Their sizes come from the hand calculation in `docs/input-pairs.md` until the sizer replaces them. Characterisation, the sizer, the router, the benches and the hand-over views are not built yet, and each stands as a row in `signoff/pending`.
+
+## Set-up
+
+```
+make          # builds everything under build/
+make test     # builds, runs pytest, the layout check and signoff run, then prints signoff/pending
+```
+
+`.ci/run` does the same in a clean clone: it installs the Python packages into `.venv/` and runs `make test`, printing the time of each step.
+
+## Tools needed
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the specification's benches, the planted faults and the lock |
+| Magic, Netgen, KLayout, ngspice | called by `signoff` |
+| Python 3.11 with klayout, pytest | the generators, the layout check and the tests (installed by `.ci/run`) |
+| the SKY130 kit under `$PDK_ROOT/sky130A` | layers, model bins and every simulation |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make test` prints last.
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `make layout` | writes `build/gds/CELL.gds` and the schematic `build/netlist/CELL.spice` of every generated cell |
+| `make layout-check` | the project's layout check on every built pair (centroids, end dummies, guard rings), report in `build/reports/layout_check.txt` |
+| `make signoff` | `signoff run signoff/r2r_opamp.toml`, report in `build/signoff/r2r_opamp/report.json` |
+
+## Specification
+
+The limits are locked in `signoff/r2r_opamp.limits.toml` and the study's own numbers in `specs/r2r_opamp.toml`. Both are copies of the locked files and are never edited here. `signoff run` compares them with the lock.
