@@ -227,3 +227,12 @@ def test_generated_pairs_pass(tmp_path):
         assert result.failures == []
         assert result.worst_offset == pytest.approx(0.0, abs=0.01)
     assert lines[-1] == "LAYOUT CHECK PASS"
+
+
+# WORST AXIS
+
+@pytest.mark.parametrize("offset", [(3.0, -8.0), (-8.0, 3.0)])
+def test_worst_offset_takes_larger_axis(offset):
+    from jurna.layout.check import Result
+    result = Result("pair_syn", offsets={("A", "B"): offset})
+    assert result.worst_offset == 8.0
