@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
@@ -31,16 +31,12 @@ class PairSpec:
     body: str
     w_um: float = FINGER_W_UM
     kit: str = "sky130"
-    notes: str = ""
-    rows: list = field(default_factory=list)
 
     @property
     def polarity(self):
         return self.device[0]
 
     def row_patterns(self):
-        if self.rows:
-            return [list(row) for row in self.rows]
         if self.fingers < 4 or self.fingers % 4:
             raise PairError(f"{self.name}: {self.fingers} fingers a side do not fill "
                             "two ABBA rows; give a multiple of 4")
