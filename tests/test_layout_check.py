@@ -107,21 +107,23 @@ def test_ring_gap_in_metal_only(tmp_path, layer):
     assert f"closed {layer}" in result.failures[0]
 
 
+# SQUARE GATES
+
+# With L = W the gate's outline says nothing of its orientation, so the check
+# must take it from where source and drain lie.
+def test_square_gates_pass(tmp_path):
+    result = check(tmp_path, slot_rows(ABBA, pitch=3000), l_nm=1000, w_nm=1000)
+    assert result.failures == []
+    assert result.offsets == {("A", "B"): (0.0, 0.0)}
+
+
 # UNREADABLE INPUT
 
-def test_missing_gds(tmp_path):
-    path = str(tmp_path / "absent.gds")
-    ok, lines, results = run([path])
-    assert not ok
-    assert results == []
-    assert "no such GDS" in lines[0]
-    assert lines[-1] == "LAYOUT CHECK FAIL"
-    assert main([path]) != 0
-
-
-def garbled(tmp_path, form):
+def unreadable(tmp_path, form):
     rng = random.Random(7)
     path = tmp_path / "garbled.gds"
+    if form == "missing":
+        return tmp_path / "absent.gds"
     if form == "noise":
         path.write_bytes(rng.randbytes(4096))
         return path
@@ -133,13 +135,16 @@ def garbled(tmp_path, form):
     return path
 
 
-@pytest.mark.parametrize("form", ["noise", "truncated", "body"])
-def test_garbled_gds(tmp_path, form):
-    path = str(garbled(tmp_path, form))
+@pytest.mark.parametrize("form, message", [("missing", "no such GDS"),
+                                           ("noise", "cannot be read"),
+                                           ("truncated", "cannot be read"),
+                                           ("body", "cannot be read")])
+def test_unreadable_gds(tmp_path, form, message):
+    path = str(unreadable(tmp_path, form))
     ok, lines, results = run([path])
     assert not ok
     assert results == []
-    assert "cannot be read" in lines[0]
+    assert message in lines[0]
     assert lines[-1] == "LAYOUT CHECK FAIL"
     assert main([path]) != 0
 
