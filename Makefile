@@ -12,7 +12,8 @@ CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.
 # share the cores at once
 TABLE_JOBS ?= 5
 
-.PHONY: all tables tables-corners widthcheck netlist bench-tables crosscheck layout layout-check signoff test clean
+.PHONY: all tables tables-corners widthcheck netlist sizer bench-tables crosscheck layout layout-check signoff \
+	check-prediction check-prediction-tt step report crossings mc test clean
 
 all: tables widthcheck netlist layout
 
@@ -44,6 +45,11 @@ netlist: build/sizing.json
 build/sizing.json: $(TABLES) build/tables/passives.parquet $(wildcard jurna/sizer/*.py) signoff/r2r_opamp.limits.toml
 	$(PYTHON) -m jurna.sizer --spec $(SPEC) --limits signoff/r2r_opamp.limits.toml --tables build/tables
 
+# The sizer again from the built tables, without their prerequisites. A
+# planted fault's copy runs this after its patch to the sizer.
+sizer:
+	$(PYTHON) -m jurna.sizer --spec $(SPEC) --limits signoff/r2r_opamp.limits.toml --tables build/tables
+
 bench-tables:
 	$(PYTHON) -m jurna.characterise.bench --spec $(SPEC)
 
@@ -63,6 +69,57 @@ layout-check:
 signoff:
 	signoff run signoff/r2r_opamp.toml
 
+# PREDICTION CHECK AND REPORT
+# The full check reads the figures of the last signoff run. The tt form
+# simulates the schematic first, for a planted fault's copy, which has no
+# signoff run of its own.
+SIM = signoff sim signoff/r2r_opamp.toml
+SIM_DIR = build/signoff/r2r_opamp.sim
+PREDICTION = $(PYTHON) -m jurna.check --sizing build/sizing.json --pending signoff/pending
+STEP_CORNERS = tt ss_hot ff_cold
+
+check-prediction:
+	$(PREDICTION) --report build/signoff/r2r_opamp/report.json --out build/reports/prediction_check.md
+
+check-prediction-tt:
+	mkdir -p build/reports
+	$(SIM) cmsweep --corner tt --schematic > build/reports/sim_cmsweep_tt.txt
+	$(SIM) noise --corner tt --schematic > build/reports/sim_noise_tt.txt
+	$(PREDICTION) --values $(SIM_DIR).cmsweep/spec/values.csv $(SIM_DIR).noise/spec/values.csv --corners tt
+
+step:
+	mkdir -p build/reports
+	for corner in $(STEP_CORNERS); do \
+		$(SIM) step --corner $$corner --schematic > build/reports/sim_step_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md
+
+report: check-prediction step
+
+# CORNER CROSSINGS, OUTSIDE CI
+# signoff/crossings.toml adds corners with the passives against the
+# transistors. Every bench that a binding row uses runs at each of them.
+CROSSINGS = ss_cold_low_rc ss_hot_low_rc ff_hot_high_rc ff_cold_high_rc
+CROSSING_BENCHES = supply swing startup cmsweep noise
+
+crossings:
+	mkdir -p build/reports/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim signoff/crossings.toml $$bench --corner $$corner --schematic \
+			> build/reports/crossings/$${bench}_$$corner.txt || exit 1; \
+	done; done
+
+# LONGER RUNS, OUTSIDE CI
+MC_SAMPLES = 300
+MC_CORNERS = tt ss_hot ss_cold ff_hot ff_cold sf_hot sf_cold fs_hot fs_cold
+
+mc:
+	mkdir -p build/reports/mc
+	$(SIM) offset --corner tt --schematic --samples $(MC_SAMPLES) > build/reports/mc/offset_tt.txt
+	for corner in $(MC_CORNERS); do \
+		$(SIM) cmsweep --corner $$corner --schematic --at cm_step=0.005 > build/reports/mc/cmsweep_$$corner.txt || exit 1; \
+	done
+
 test:
 	$(TIMED) tables $(MAKE) tables
 	$(TIMED) widthcheck $(MAKE) widthcheck
@@ -71,6 +128,7 @@ test:
 	$(TIMED) pytest $(PYTHON) -m pytest -q tests
 	$(TIMED) layout-check $(MAKE) layout-check
 	$(TIMED) signoff $(MAKE) signoff
+	$(TIMED) report $(MAKE) report
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

@@ -15,13 +15,18 @@ vhold fb out {-vdd/2}
 vprobe inn fb 0 ac 0
 iprobe 0 inn 0 ac 0
 
+* Common-mode step, read in the control script through vstep. make mc sets 5 mV.
+.param cm_step=0.025
+vstep step 0 {cm_step}
+
 .control
 let supply = @vsup[dc]
-let steps = 60
+let steps = floor(supply / @vstep[dc] + 0.5)
 let cm_list = vector(steps + 1) * supply / steps
 let gain_list = vector(steps + 1) * 0
 let gbw_list = vector(steps + 1) * 0
 let pm_list = vector(steps + 1) * 0
+let peak_list = vector(steps + 1) - 1000
 let hold_mv = 0
 let failures = 0
 let run1_voltage = 0
@@ -69,6 +74,16 @@ while index <= steps
   if crossing > 0
     let gbw_list[index] = crossing / 1e6
     let pm_list[index] = 180 + crossing_deg
+
+    * A resonance past the crossing can lift the loop gain through 0 dB
+    * again, which the first crossing's margin does not show.
+    let above = 1.5 * crossing
+    meas ac resonance max loop_db from=$&above to=1g
+    let peak_list[index] = resonance
+    if resonance > 0
+      let failures = failures + 1
+      echo "Error: the loop gain rises through 0 dB again, to $&resonance dB, above 1.5 times the crossing at cm = $&cm_now V"
+    end
   else
     let failures = failures + 1
     echo "Error: the loop gain does not fall through 0 dB at cm = $&cm_now V"
@@ -85,7 +100,8 @@ end
 * FIGURES
 let gain_min_db = vecmin(gain_list)
 let gain_mid_db = gain_list[steps / 2]
-print gain_min_db gain_mid_db hold_mv
+let resonance_db = vecmax(peak_list)
+print gain_min_db gain_mid_db hold_mv resonance_db
 if failures > 0
   quit 1
 end

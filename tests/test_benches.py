@@ -199,7 +199,11 @@ def test_bench_is_a_plain_deck(bench):
     assert ["vmid", "mid", "0", "{vdd/2}"] in cards
     assert ["rl", "out", "mid", "{rload}"] in cards
     assert ["cl", "out", "mid", "{cload}"] in cards
-    assert not [card for card in cards if card[0].lower() in (".include", ".lib", ".subckt", ".param", ".temp", ".model", ".option", ".options")]
+    assert not [card for card in cards if card[0].lower() in (".include", ".lib", ".subckt", ".temp", ".model", ".option", ".options")]
+    # A deck may set its own sweep parameters, never one that signoff supplies
+    supplied = {"vdd", "cload", "rload", "temp"}
+    assert not [card for card in cards if card[0].lower() == ".param"
+                and {word.split("=")[0].lower() for word in card[1:]} & supplied]
     assert not [line for line in control if "{" in line]
     assert len([line for line in control if re.match(r"\s*while\b", line)]) == 1
 
@@ -347,3 +351,66 @@ def test_output_is_held_at_mid_supply(tmp_path, bench):
     model, _ = standin(tmp_path)
     figures = clean(run_bench(tmp_path, bench, model))
     assert 0 <= figures["hold_mv"] < 1e-3
+
+
+# RESONANCE PAST THE CROSSING
+
+def resonant_standin(folder, inductance, **changes):
+    """The stand-in with an inductor in series with its third pole, a series RLC whose resonance lifts the
+    loop gain well past the crossing."""
+    path, values = standin(folder, **changes)
+    text = path.read_text()
+    assert text.count("r3 n3 n2 {r3} noisy=0") == 1
+    path.write_text(text.replace("r3 n3 n2 {r3} noisy=0", f"r3 n3 nl {{r3}} noisy=0\nl3 nl n2 {inductance}"))
+    return path, values
+
+
+def resonant_gain(values, inductance):
+    def gain(values, cm, frequency):
+        s = 2j * math.pi * frequency
+        rc = 1 + s * values["r3"] * values["c3"]
+        return loop_gain(values, cm, frequency) * rc / (rc + s * s * inductance * values["c3"])
+    return gain
+
+
+def sampled_resonance_db(values, gain):
+    """Highest loop gain above 1.5 times the crossing, at the bench's own points (20 a decade from 0.1 Hz)."""
+    points = LOW_FREQUENCY * 10 ** (np.arange(201) / 20)
+    highest = -1000.0
+    for cm in COMMON_MODES:
+        crossing, _ = unity_crossing(lambda frequency: gain(values, cm, frequency))
+        above = [20 * math.log10(abs(gain(values, cm, frequency))) for frequency in points if frequency >= 1.5 * crossing]
+        highest = max(highest, max(above))
+    return highest
+
+
+# 25.33 uH with 1 pF resonates at 31.62 MHz, on one of the bench's points and about ten times the crossing
+RESONANCE_H = "25.33u"
+
+
+def test_cmsweep_reads_a_damped_resonance(tmp_path):
+    # 150 Ohm gives Q = 34 and a peak 2.4 dB under 0 dB
+    model, values = resonant_standin(tmp_path, RESONANCE_H, c3="1p", r3="150")
+    expected = sampled_resonance_db(values, resonant_gain(values, 25.33e-6))
+    assert -3 < expected < -1
+    figures = clean(run_bench(tmp_path, "cmsweep", model))
+    assert figures["resonance_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_cmsweep_fails_on_a_resonance_above_0_db(tmp_path):
+    # 30 Ohm gives Q = 168 and a peak 11.6 dB over 0 dB
+    model, values = resonant_standin(tmp_path, RESONANCE_H, c3="1p", r3="30")
+    assert sampled_resonance_db(values, resonant_gain(values, 25.33e-6)) > 10
+    run = run_bench(tmp_path, "cmsweep", model)
+    assert_cmsweep_fails(run)
+    assert [line for line in run.errors if "rises through 0 dB again" in line]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss bench:cmsweep_narrow_resonance: 20 points a decade miss a "
+                                       "narrow resonance between two points")
+def test_cmsweep_fails_on_a_narrow_resonance_between_its_points(tmp_path):
+    # 28 uH resonates at 30.08 MHz, 5% from the nearest point. With 10 Ohm (Q = 530) the loop gain there
+    # reaches about +21 dB, while every point of the sweep stays under 0 dB.
+    model, values = resonant_standin(tmp_path, "28u", c3="1p", r3="10")
+    assert sampled_resonance_db(values, resonant_gain(values, 28e-6)) < 0
+    assert_cmsweep_fails(run_bench(tmp_path, "cmsweep", model))

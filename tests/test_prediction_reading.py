@@ -18,7 +18,8 @@ def simulated(bench):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     line = next(line for line in result.stdout.splitlines() if line.startswith(f"{bench} tt:"))
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    # A measure repeated over the sweep prints as a range, first..last
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([^,\s]+)", line) if ".." not in value}
 
 
 @pytest.fixture(scope="module")
@@ -40,8 +41,6 @@ def test_noise_at_100_khz_reads_within_2_db_at_tt(predicted):
     assert abs(difference) <= NOISE_BAR_DB, f"{difference:+.2f} dB"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss study:gbw_prediction_tt: the loop model reads the lowest GBW "
-                                       "over the common mode 17% high at tt")
 def test_gbw_reads_within_15_percent_at_tt(predicted):
     figures = simulated("cmsweep")
     error = 100 * (predicted["gbw_mhz"] / figures["gbw_min_mhz"] - 1)

@@ -11,7 +11,7 @@ from jurna.characterise.passives import Passives
 from jurna.sizer.corners import Limits, SpecError, load_limits
 from jurna.sizer.design import STACK_SPARE
 from jurna.sizer.devices import Device, SizingError, operating_point
-from jurna.sizer.predict import BOLTZMANN, KELVIN, LoopModel, Side, loop_crossing, supply_current
+from jurna.sizer.predict import BOLTZMANN, KELVIN, LoopModel, Mirror, Side, loop_crossing, supply_current
 from jurna.sizer.run import check, misses, run_sizer, worst
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,6 +92,36 @@ def test_nodal_loop_model_gain_is_gm_r1_times_the_output_stage():
     r_side = (1 + 1e-3 / 1e-8) / 1e-9
     r1 = r_side / 2
     assert abs(loop.response(0.0)) == pytest.approx(100e-6 * r1 * 1e-3 / 1e-4, rel=0.02)
+
+
+def test_mirror_pole_lowers_the_crossing_as_a_doublet():
+    """Half of the signal passes the mirror, whose gate pole at fm gives
+    the loop (gm / s Cm) (2 + s / wm) / (2 (1 + s / wm)). The crossing and
+    margin of that form are found here by bisection on the closed form."""
+    miller, gm_in, gm_mirror, gate_cap = 2e-12, 100e-6, 60e-6, 2e-12
+    mirror = Mirror(top=side(1e-3, 0.0), bottom=side(1e-3, 0.0), gate={"gm": gm_mirror}, copy={"gm": gm_mirror},
+                    capacitance=gate_cap)
+    loop = LoopModel(gm_p=gm_in, gm_n=0.0, top=side(1e-3, miller / 2), bottom=side(1e-3, miller / 2),
+                     gate_cap=1e-15, feedthrough=0.0, gm_out=1.0, g_out=1e-4, load=20e-12, mirror=mirror)
+    pole = gm_mirror / (2 * math.pi * gate_cap)
+
+    def magnitude(frequency):
+        ratio = 1j * frequency / pole
+        return gm_in / (2 * math.pi * frequency * miller) * abs((2 + ratio) / (2 * (1 + ratio)))
+
+    low, high = 1e3, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    expected = math.sqrt(low * high)
+    margin = 90 - math.degrees(math.atan(expected / pole)) + math.degrees(math.atan(expected / (2 * pole)))
+
+    frequency, found_margin = loop.crossing()
+    assert frequency == pytest.approx(expected, rel=0.01)
+    assert found_margin == pytest.approx(margin, abs=1.0)
+    # the doublet must move both, well past the tolerance
+    assert expected < 0.9 * gm_in / (2 * math.pi * miller)
+    assert margin < 80
 
 
 # NOISE SHARES

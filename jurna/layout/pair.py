@@ -145,8 +145,8 @@ def schematic(spec):
     lines = [
         f"* {spec.name}: written by jurna.layout.pair from the cell's parameters",
         f".subckt {spec.name} {ports}",
-        f"XA DP INP TAIL {spec.body} {device} W={spec.w_um:g} L={spec.l_um:g} m={counts['A']}",
-        f"XB DN INN TAIL {spec.body} {device} W={spec.w_um:g} L={spec.l_um:g} m={counts['B']}",
+        f"XA DP INP TAIL {spec.body} {device} W={spec.w_um:g} L={spec.l_um:g} mult={counts['A']} m={counts['A']}",
+        f"XB DN INN TAIL {spec.body} {device} W={spec.w_um:g} L={spec.l_um:g} mult={counts['B']} m={counts['B']}",
         ".ends",
         "",
     ]

@@ -33,6 +33,9 @@ PAIR_N_L, PAIR_P_L = 2.0, 2.0
 PAIR_N_DENSITY, PAIR_P_DENSITY = 0.125e-6, 0.05e-6
 STACK_SPARE = 0.05                   # volts that every stack must leave at every corner
 STARTUP_L = 8.0
+STARTUP_STACK = 6                    # series pull-up devices, about 1 uA at 1.5 V
+DECOUPLING_L = 8.0                   # MOS capacitors on the biases, about 0.13 pF a finger
+DECOUPLING_FINGERS = {"vbnc": 60, "vbpc": 60, "vsw": 40, "vbabp": 40, "vbabn": 40}
 
 
 @dataclass
@@ -91,11 +94,14 @@ def size(tables, passives, spec, corners):
                        "l_um": round(length, 2), "ohms_tt": resistance}
 
     # START-UP
-    # MS2 is a weak mirror of the core that MS3 overrides once the core runs.
-    # While the core is dead, vbp follows the supply less a threshold, MS2
-    # leaks ns up, and MS1 feeds the NMOS diode.
+    # The pull-up is a series stack of long PMOS devices with their gates at
+    # VSS, so it holds ns high whatever the bias does. While the core is dead
+    # MS1 then feeds the NMOS diode from vbp. Once the core runs, MS3 sinks
+    # several times the pull-up's current and turns MS1 off. A pull-up
+    # mirrored from vbp would be off in the dead state, where vbp sits at VDD.
     design.add(_nmos("MS1", "vbp", "ns", "vbn", "VSS", 1.0, 1, "start-up injector"))
-    design.add(_pmos("MS2", "ns", "vbp", "VDD", "VDD", STARTUP_L, 1, "start-up pull-up"))
+    for index, (drain, source) in enumerate(startup_stack_nets()):
+        design.add(_pmos(f"MS2{'ABCDEFGH'[index]}", drain, "VSS", source, "VDD", STARTUP_L, 1, "start-up pull-up"))
     design.add(_nmos("MS3", "ns", "vbn", "VSS", "VSS", 1.0, 4, "start-up release"))
 
     # INPUT STAGE
@@ -184,6 +190,16 @@ def size(tables, passives, spec, corners):
         for device in stack:
             design.add(device)
 
+    # BIAS DECOUPLING
+    # The biases of the cascodes, the switch and the class-AB control come
+    # from diodes of a few microamperes. Without a capacitor, the large gates
+    # on them let them follow their sources at 20 to 40 MHz, and the
+    # follower rings near 0.5 V. Every bias sits 0.7 V or more above VSS, so
+    # NMOS capacitors to VSS stay inverted at every corner. PMOS ones to VDD
+    # would sit near their threshold at fs_hot and lose most of their value.
+    for net, fingers in DECOUPLING_FINGERS.items():
+        design.add(_nmos(f"MC{net.upper()}", "VSS", net, "VSS", "VSS", DECOUPLING_L, fingers, f"{net} decoupling"))
+
     # COMPENSATION
     # The count of unit capacitors per path follows from the GBW target (run.py)
     design.capacitor = {"w_um": CAP_SIDE_UM, "l_um": CAP_SIDE_UM, "count": None}
@@ -191,6 +207,12 @@ def size(tables, passives, spec, corners):
 
 
 RESISTOR_W = 1.41
+
+
+def startup_stack_nets():
+    """(drain, source) of each pull-up device, from VDD down to ns."""
+    nets = ["VDD"] + [f"nsu{index}" for index in range(1, STARTUP_STACK)] + ["ns"]
+    return [(nets[index + 1], nets[index]) for index in range(STARTUP_STACK)]
 
 
 MARGIN = 0.03                        # volts above a saturation voltage in the bias windows

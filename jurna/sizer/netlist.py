@@ -8,7 +8,8 @@ PAIR_DEVICES = {"pair_n": ("MN1", "MN2"), "pair_p": ("MP1", "MP2")}
 
 def device_line(device):
     return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-            f"sky130_fd_pr__{device.model} W={FINGER_W_UM:g} L={device.l_um:g} m={device.fingers}")
+            f"sky130_fd_pr__{device.model} W={FINGER_W_UM:g} L={device.l_um:g} mult={device.fingers} "
+            f"m={device.fingers}")
 
 
 def pair_cells(design):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .design import AB_STACK_UNITS, BOTTOM_UNITS, TAIL_UNITS, diode_drop, switch_margins
+from .design import AB_STACK_UNITS, BOTTOM_UNITS, STARTUP_STACK, TAIL_UNITS, diode_drop, switch_margins
 from .devices import SizingError, core_currents, diode_point, operating_point
 
 BOLTZMANN = 1.380649e-23
@@ -40,7 +40,7 @@ class CornerModel:
     """Operating points of every device at one corner and switch state,
     with the figures that follow from them."""
 
-    def __init__(self, design, table, passives, corner, capacitance):
+    def __init__(self, design, table, passives, corner, capacitance, gate_capacitance=0.0):
         self.design = design
         self.table = table
         self.corner = corner
@@ -49,6 +49,7 @@ class CornerModel:
         self.resistance = passives.resistance(corner.res, corner.temp, design.resistor["w_um"],
                                               design.resistor["l_um"])
         self.capacitance = capacitance
+        self.gate_capacitance = gate_capacitance        # from the output to each output gate
         self.unit_n, self.unit_p = core_currents(table, design.devices, self.resistance, self.vdd, self.temp)
         self.points = {}
         self.off_grid = {}
@@ -120,9 +121,10 @@ class CornerModel:
             drop = diode_drop(self.table, stack, self.design.units[feeder] * self.unit_of(feeder), self.temp)
             voltages[net] = vdd - drop if stack[0].pmos else drop
         self.vbnc, self.vbpc, self.vsw = voltages["vbnc"], voltages["vbpc"], voltages["vsw"]
-        # Start-up pull-up, a mirror of the core held low by MS3
-        self.startup_current = current_at_vgs(self.table, self.design["MS2"], points["MB3"]["vgs"], 0.1, 0.0,
-                                              self.temp)
+        # Start-up pull-up: the stack carries about the current of one of
+        # its devices at full gate drive over the count of devices
+        self.startup_current = current_at_vgs(self.table, self.design["MS2A"], vdd, vdd, 0.0,
+                                              self.temp) / STARTUP_STACK
         # The PMOS class-AB stack runs on an NMOS sink, the NMOS one on a PMOS source
         self.stack_p = AB_STACK_UNITS * unit_n
         self.stack_n = AB_STACK_UNITS * unit_p
@@ -196,6 +198,14 @@ class CornerModel:
         points["MN4"] = self.op("MN4", self.bottom, bottom_node, 0.0)
         points["MP6"] = self.op("MP6", cascode, top_node - (vdd - vsg_out), vdd - top_node)
         points["MN6"] = self.op("MN6", cascode, vgs_out - bottom_node, bottom_node)
+        # The mirror side sits at the same currents, and its gate x1 one VSG of
+        # MP3 below VDD
+        points["MP3"] = self.op("MP3", top, vdd - top_node, 0.0)
+        points["MN3"] = self.op("MN3", self.bottom, bottom_node, 0.0)
+        x1 = vdd - points["MP3"]["vgs"]
+        y1 = x1 - floating
+        points["MP5"] = self.op("MP5", cascode, max(top_node - x1, 0.1), vdd - top_node)
+        points["MN5"] = self.op("MN5", cascode, max(y1 - bottom_node, 0.1), bottom_node)
 
         # Pairs at the common mode of the state
         if p_current:
@@ -233,10 +243,18 @@ class CornerModel:
                         points["MN4"]["cdd"] + points["MN6"]["cgg"] + (pair_p["cdd"] if pair_p else 0.0),
                         self.capacitance / 2),
             gate_cap=mpo["cgg"] + mno["cgg"] + points["MP6"]["cdd"] + points["MN6"]["cdd"],
-            feedthrough=mpo["cgd"] + mno["cgd"],
+            feedthrough=mpo["cgd"] + mno["cgd"] + 2 * self.gate_capacitance,
             gm_out=mpo["gm"] + mno["gm"],
             g_out=mpo["gds"] + mno["gds"] + 1 / self.corner.rload,
-            load=self.corner.cload + mpo["cdd"] + mno["cdd"])
+            load=self.corner.cload + mpo["cdd"] + mno["cdd"],
+            mirror=Mirror(
+                top=Side(points["MP5"], points["MP3"]["gds"] + (pair_n["gds"] if pair_n else 0.0),
+                         points["MP3"]["cdd"] + points["MP5"]["cgg"] + (pair_n["cdd"] if pair_n else 0.0), 0.0),
+                bottom=Side(points["MN5"], points["MN3"]["gds"] + (pair_p["gds"] if pair_p else 0.0),
+                            points["MN3"]["cdd"] + points["MN5"]["cgg"] + (pair_p["cdd"] if pair_p else 0.0), 0.0),
+                gate=points["MP3"], copy=points["MP4"],
+                capacitance=(points["MP3"]["cgg"] + points["MP4"]["cgg"] + points["MP5"]["cdd"]
+                             + points["MN5"]["cdd"])))
         gain = abs(loop.response(0.0))
         gbw, phase_margin = loop.crossing()
         return {"state": state, "gm_in": gm_p + gm_n, "gain_db": 20 * math.log10(gain), "gbw_hz": gbw,
@@ -291,6 +309,19 @@ class Side:
 
 
 @dataclass
+class Mirror:
+    """The mirror side of the summing stage: the cascode sources tn1 and
+    bn1, and the mirror's gate x1, joined with y1 as the output gates are.
+    Half of each pair's signal reaches the output only through the mirror,
+    whose gate carries the large mirror devices."""
+    top: Side
+    bottom: Side
+    gate: dict                        # MP3, the mirror's input device
+    copy: dict                        # MP4, its output into tn2
+    capacitance: float                # at x1
+
+
+@dataclass
 class LoopModel:
     """Small-signal nodal model of the two-stage loop: the two cascode
     source nodes, the joined output gates and the output. Each Miller
@@ -306,30 +337,47 @@ class LoopModel:
     gm_out: float
     g_out: float
     load: float
+    mirror: Mirror | None = None
 
     def response(self, frequency):
         s = 2j * math.pi * frequency
-        sides = (self.top, self.bottom)
-        # Unknowns: top source, bottom source, gates, output
-        matrix = np.zeros((4, 4), dtype=complex)
-        for index, side in enumerate(sides):
+        # Unknowns: top source, bottom source, gates, output, and with the
+        # mirror side tn1, bn1 and x1
+        size = 4 if self.mirror is None else 7
+        matrix = np.zeros((size, size), dtype=complex)
+
+        def cascode_path(source, drain, side):
             cascode = side.cascode
             gm = cascode["gm"] + cascode["gmb"]
             gds = cascode["gds"]
-            matrix[index, index] += side.conductance + s * side.capacitance + s * side.miller + gm + gds
-            matrix[index, 2] -= gds
+            matrix[source, source] += side.conductance + s * side.capacitance + s * side.miller + gm + gds
+            matrix[source, drain] -= gds
+            matrix[drain, source] -= gm + gds
+            matrix[drain, drain] += gds
+
+        for index, side in enumerate((self.top, self.bottom)):
+            cascode_path(index, 2, side)
             matrix[index, 3] -= s * side.miller
-            matrix[2, index] -= gm + gds
-            matrix[2, 2] += gds
             matrix[3, index] -= s * side.miller
             matrix[3, 3] += s * side.miller
         matrix[2, 2] += s * (self.gate_cap + self.feedthrough)
         matrix[2, 3] -= s * self.feedthrough
         matrix[3, 2] += self.gm_out - s * self.feedthrough
         matrix[3, 3] += self.g_out + s * (self.load + self.feedthrough)
-        # The N pair drives the top source, the P pair the bottom one, both
-        # the same way round
-        currents = np.array([self.gm_n, self.gm_p, 0.0, 0.0], dtype=complex)
+
+        # The N pair drives the top sources, the P pair the bottom ones, both
+        # the same way round. Without the mirror side the whole signal goes
+        # into the output side.
+        if self.mirror is None:
+            currents = np.array([self.gm_n, self.gm_p, 0.0, 0.0], dtype=complex)
+            return np.linalg.solve(matrix, currents)[3]
+        mirror = self.mirror
+        cascode_path(4, 6, mirror.top)
+        cascode_path(5, 6, mirror.bottom)
+        matrix[6, 6] += s * mirror.capacitance
+        matrix[4, 6] += mirror.gate["gm"]
+        matrix[0, 6] += mirror.copy["gm"]
+        currents = np.array([self.gm_n, self.gm_p, 0.0, 0.0, -self.gm_n, -self.gm_p, 0.0], dtype=complex) / 2
         return np.linalg.solve(matrix, currents)[3]
 
     def crossing(self):

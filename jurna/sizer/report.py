@@ -77,10 +77,14 @@ def write_report(path, design, results, limits, header, stopped=None):
     lines += _table(["Device", "Model", "W (um)", "L (um)", "Fingers", "Role", "ID (uA)", "gm/ID (S/A)",
                      "gm (uS)", "gm/gds", "VDS (V)", "VSB (V)"], device_rows(design, results))
     resistor = design.resistor
+    cascode = [capacitor for capacitor in design.capacitors if capacitor["bottom"] not in ("xp", "yn")]
+    gate = [capacitor for capacitor in design.capacitors if capacitor["bottom"] in ("xp", "yn")]
     lines += ["", f"The core resistor R1 is res_high_po, W = {resistor['w_um']:g} um and L = {resistor['l_um']:g} um "
               f"({resistor['ohms_tt'] / 1e3:.1f} kOhm at tt). The Miller capacitors are "
-              f"{len(design.capacitors)} paths of {design.capacitor['count']} cap_mim_m3_1 cells of "
-              f"{design.capacitor['w_um']:g} x {design.capacitor['l_um']:g} um.", ""]
+              f"{len(cascode)} paths of {design.capacitor['count']} cap_mim_m3_1 cells of "
+              f"{design.capacitor['w_um']:g} x {design.capacitor['l_um']:g} um to the cascode sources"
+              + "".join(f", and {capacitor['name']} of {capacitor['w_um']:g} x {capacitor['l_um']:g} um to "
+                        f"{capacitor['bottom']}" for capacitor in gate) + ".", ""]
 
     lines += ["## Predictions at every corner", ""]
     header_row = ["Corner", "Bias unit (uA)", "Gain (dB)", "GBW (MHz)", "PM (deg)", "Noise 1 kHz (nV/rtHz)",

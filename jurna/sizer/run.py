@@ -4,13 +4,29 @@ from .design import CAP_SIDE_UM, size
 from .devices import SizingError
 from .predict import STATES, CornerModel, supply_current
 
-GBW_MARGIN = 1.3                     # on the GBW limit at the slowest corner
+GBW_MARGIN = 1.25                    # on the GBW limit at the slowest corner: the 15% bar of the prediction check and the unmodelled hand-over dip
 MILLER_PATHS = (("CM1", "tn2"), ("CM2", "bn2"))
 
 
+GATE_PATHS = (("CG1", "xp"), ("CG2", "yn"))
+GATE_CAP_SIDE_UM = 11.0              # about 0.25 pF from the output to each output gate
+
+
 def miller_capacitors(count):
-    return [{"name": name, "top": "OUT", "bottom": node, "w_um": CAP_SIDE_UM, "l_um": CAP_SIDE_UM, "count": count}
-            for name, node in MILLER_PATHS]
+    """The cascode Miller paths, and a small capacitor from the output to
+    each output gate. Without the latter the loop gain of a follower that
+    sources a few hundred microamperes peaks near 0 dB at 30 to 40 MHz at
+    fs_hot, and the follower falls into a limit cycle after a step."""
+    cascode = [{"name": name, "top": "OUT", "bottom": node, "w_um": CAP_SIDE_UM, "l_um": CAP_SIDE_UM, "count": count}
+               for name, node in MILLER_PATHS]
+    gate = [{"name": name, "top": "OUT", "bottom": node, "w_um": GATE_CAP_SIDE_UM, "l_um": GATE_CAP_SIDE_UM,
+             "count": 1} for name, node in GATE_PATHS]
+    return cascode + gate
+
+
+def gate_capacitance(passives, corner_name):
+    """The output-to-gate capacitance of one output device."""
+    return passives.capacitance(corner_name, GATE_CAP_SIDE_UM, GATE_CAP_SIDE_UM)
 
 
 def capacitance(passives, corner_name, count):
@@ -23,7 +39,8 @@ def predict_all(design, tables, passives, limits):
     results = {}
     for corner in limits.corners:
         model = CornerModel(design, tables[corner.process], passives, corner,
-                            capacitance(passives, corner.cap, design.capacitor["count"]))
+                            capacitance(passives, corner.cap, design.capacitor["count"]),
+                            gate_capacitance(passives, corner.cap))
         states = {state: model.figures(state) for state in STATES}
         results[corner.name] = {
             "model": model,

@@ -1,0 +1,5 @@
+import sys
+
+from .prediction import main
+
+sys.exit(main())

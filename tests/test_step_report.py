@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from jurna.check import step
+
+CASES = Path(__file__).resolve().parent / "cases" / "step"
+
+
+def run(tmp_path, *paths):
+    out = tmp_path / "step.md"
+    code = step.main([str(path) for path in paths] + ["--out", str(out)])
+    return code, out
+
+
+def edited(tmp_path, name, old, new):
+    text = (CASES / name).read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_reads_both_corners_into_the_table(tmp_path):
+    code, out = run(tmp_path, CASES / "tt.txt", CASES / "ff_cold.txt")
+    assert code == 0
+    text = out.read_text()
+    assert "| tt | 1.6 | 1.9 | 900 | 1100 | 0.5 | 0.2 |" in text
+    assert "| ff_cold | 2.4 | 2.1 | 700 | 650 | 0 | 1.5 |" in text
+
+
+@pytest.mark.parametrize("order", [("tt.txt", "ff_cold.txt"), ("ff_cold.txt", "tt.txt")])
+def test_worst_corners_in_either_order(tmp_path, order):
+    code, out = run(tmp_path, *(CASES / name for name in order))
+    assert code == 0
+    text = out.read_text()
+    assert "Lowest slew rate 1.6 V/us at tt" in text
+    assert "longest settling 1100 ns at tt" in text
+    assert "largest overshoot 1.5% at ff_cold" in text
+
+
+def test_a_worst_figure_that_is_not_the_worst_edge_fails(tmp_path):
+    # slew_v_us must be the lower edge, here the rise at 1.6
+    path = edited(tmp_path, "tt.txt", "slew_v_us=1.6,", "slew_v_us=1.9,")
+    assert run(tmp_path, path)[0] == 1
+
+
+def test_a_settling_that_picks_the_shorter_edge_fails(tmp_path):
+    path = edited(tmp_path, "tt.txt", "settle_ns=1100", "settle_ns=900")
+    assert run(tmp_path, path)[0] == 1
+
+
+@pytest.mark.parametrize("old, new", [
+    ("settle_fall_ns=1100, ", ""),                     # missing figure
+    ("settle_fall_ns=1100", "settle_fall_ns=abc"),     # garbled figure
+    ("settle_fall_ns=1100", "settle_fall_ns=nan"),
+    ("slew_rise_v_us=1.6", "slew_rise_v_us=0"),
+    ("overshoot_rise_pct=0.5", "overshoot_rise_pct=-0.5"),
+    ("step tt:", "stop tt:"),                          # no figure line
+])
+def test_a_missing_or_garbled_figure_fails(tmp_path, old, new):
+    path = edited(tmp_path, "tt.txt", old, new)
+    assert run(tmp_path, path)[0] == 1
+
+
+def test_a_missing_run_fails(tmp_path):
+    assert run(tmp_path, CASES / "tt.txt", tmp_path / "ss_hot.txt")[0] == 1
+
+
+def test_a_corner_given_twice_fails(tmp_path):
+    assert run(tmp_path, CASES / "tt.txt", CASES / "tt.txt")[0] == 1

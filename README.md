@@ -2,13 +2,13 @@
 
 Jurna sizes and lays out a rail-to-rail CMOS operational amplifier (`r2r_opamp`) on SKY130 from a written specification. It characterises the kit's transistors into gm/ID tables, sizes the amplifier with a noise budget traced to each device, draws the layout with its own generators and router, and hands the result to `signoff` for DRC, LVS, extraction and re-simulation.
 
-The transistor tables and their width check are built (`doc/characterisation.md`, `doc/width_check.md`). The first cells are the two low-threshold input pairs, `pair_n` (nfet_01v8_lvt) and `pair_p` (pfet_01v8_lvt), whose sizes the sizer writes into `build/sizing.json`. The sizer (`doc/sizer.md`) writes the netlist of the whole amplifier, which `signoff run` simulates with the benches cmsweep, noise and supply (`doc/benches.md`) until the block is laid out. The router, the other benches and the hand-over views are not built yet. Each open item stands as a row in `signoff/pending`.
+The transistor tables and their width check are built (`doc/characterisation.md`, `doc/width_check.md`). The first cells are the two low-threshold input pairs, `pair_n` (nfet_01v8_lvt) and `pair_p` (pfet_01v8_lvt), whose sizes the sizer writes into `build/sizing.json`. The sizer (`doc/sizer.md`) writes the netlist of the whole amplifier, which `signoff run` simulates with the benches of `benches/` (`doc/benches.md`) until the block is laid out. The prediction check (`doc/prediction_check.md`) compares the sizer's GBW and noise with those simulations. The mirror generator, the router and the hand-over views are not built yet. Each open item stands as a row in `signoff/pending`.
 
 ## Set-up
 
 ```
 make          # builds everything under build/
-make test     # builds the tables and the width check, runs pytest, the layout check and signoff run, then prints signoff/pending
+make test     # builds the tables and the width check, runs pytest, the layout check, signoff run and make report, then prints signoff/pending
 ```
 
 `make test` is the project's test command.
@@ -38,6 +38,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 | `make layout` | writes `build/gds/CELL.gds` and the schematic `build/netlist/CELL.spice` of every generated cell, with the sizes of `build/sizing.json` |
 | `make layout-check` | the project's layout check on every built pair (centroids, end dummies, guard rings), report in `build/reports/layout_check.txt` |
 | `make signoff` | `signoff run signoff/r2r_opamp.toml`, report in `build/signoff/r2r_opamp/report.json` |
+| `make sizer` | the sizer again from the built tables, without remaking them (used by the planted faults) |
+| `make report` | the prediction check on the last `signoff run` (`build/reports/prediction_check.md`) and the step bench through `signoff sim` at tt, ss_hot and ff_cold (`build/reports/step.md`) |
+| `make check-prediction-tt` | the cmsweep and noise benches through `signoff sim` at tt, then the prediction check on them alone |
+| `make mc` | the offset bench over 300 mismatch samples at tt and the cmsweep bench at 5 mV steps at every corner, into `build/reports/mc/` (not run by `make test`) |
+| `make crossings` | every bench of a binding row at the corners of `signoff/crossings.toml`, with the passives against the transistors, into `build/reports/crossings/` (not run by `make test`) |
 
 ## Specification
 
