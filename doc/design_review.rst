@@ -13,7 +13,7 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - O1
      - Branch currents and Miller capacitance taken as typical
      - ``tests/test_sizer.py::test_an_iq_budget_one_percent_over_the_limit_at_ff_hot_fails`` and ``test_iq_is_summed_in_both_switch_states``. The sizer solves the bias core at every corner from the tables and res_high_po at that corner, and takes the Miller capacitance at each capacitor corner. The prediction check at nine corners
-     - the Iq test passes: a budget 1% under the predicted highest Iq (ff_hot) is missed and one 1% over is met. The core current runs from 0.76 uA (ss_cold) to 1.38 uA (ff_hot) against 1 uA at tt. The predicted Iq at ff_hot is 185 uA against 190.6 uA in the schematic simulation of ``signoff run`` (``doc/sizer.md``). The prediction check is not built yet
+     - the Iq test passes: a budget 1% under the predicted highest Iq (ff_hot) is missed and one 1% over is met. The core current runs from 0.76 uA (ss_cold) to 1.38 uA (ff_hot) against 1 uA at tt. The predicted Iq at ff_hot is 186 uA against 191.9 uA in the schematic simulation of ``signoff run`` (``doc/sizer.md``). The prediction check (``make report``) passes at all nine corners on the schematic: GBW within +10.7% (ss_cold) and noise within 1.24 dB (sf_cold)
    * - O2
      - Grid did not reach the operating points
      - ``tests/test_lookup.py::test_past_an_axis_end_raises`` and ``test_on_an_axis_end_passes`` on a synthetic table, ``tests/test_tables.py::test_n_pair_source_at_one_volt`` and ``test_vsb_axis_ends`` on the built tables, ``tests/test_sizer.py::test_common_modes_of_0_and_1_5_v_stay_on_the_grid`` at ss_cold and ff_hot
@@ -25,19 +25,19 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - O4
      - Views read the sign-off report before it existed
      - ``tests/test_build.py::test_make_writes_only_under_build`` copies the project, runs ``make`` and finds no file changed outside ``build/``
-     - passes in ``make test``. ``make report`` and the ``[[rebuilt]]`` LEF are not built yet
+     - passes in ``make test``. ``make report`` runs after ``signoff run`` in ``make test`` and reads its report. The ``[[rebuilt]]`` LEF is not built yet
    * - O5
      - W-for-L fault crashed the sizer
-     - ``[[fault]]`` fco_width_for_length
-     - not built yet
+     - ``[[fault]]`` fco_width_for_length: the patch looks fco up at the finger width (2 um) at the same gm/ID, then ``make sizer check-prediction-tt``
+     - the build completes, but the fault is not caught, listed as ``r2r_opamp:faults:fco_width_for_length``. Both pairs are drawn at L = 2 um, the finger width, so their fco does not move. Only MP4 (L = 1 um) and MN4 (L = 4 um) move, and the 1 kHz prediction at tt rises by 0.43 dB, from 88.7 to 93.2 nV/rtHz, onto the simulated 93.2
    * - L1
      - Planted faults stopped the build
      - ``[[fault]]`` pair_finger_moved and guard_ring_segment in ``signoff run``, each with ``build = "make layout"``
-     - both caught in ``signoff run``. Each patch was also applied once to a clone and built: only the layout check turned (pair_finger_moved: centroid offsets of -580 nm in ``pair_n`` and -51.2 nm in ``pair_p``; guard_ring_segment: both rings open), while drc, lvs and pex still passed. The other four faults are not built yet
+     - both caught in ``signoff run``. Each patch was also applied once to a clone and built: only the layout check turned (pair_finger_moved: centroid offsets of -580 nm in ``pair_n`` and -51.2 nm in ``pair_p``; guard_ring_segment: both rings open), while drc, lvs and pex still passed. Of the sizer's faults, ``signoff run`` catches tail_quarter (row gbw on the schematic) and startup_removed (row startup on the schematic). tables_swapped stops the sizer, which predicts noise_100k of 61.1 nV/rtHz at ss_hot against 45 and writes no netlist, so it is listed as not caught (``r2r_opamp:faults:tables_swapped``), as is fco_width_for_length (O5)
    * - L2
      - PMOS gm/ID peak below 20 S/A at 125 C
      - ``tests/test_sizer.py::test_pfet_lvt_pair_at_125_c_is_looked_up_by_current`` at ss_hot and ff_hot, besides the table tests
-     - the P pair keeps its tt size at 125 C and is looked up by current density, with gm/ID between 5 and 20 S/A. The table tests still show the plateau of 18.5 to 21.2 S/A and the listed miss study:pfet_lvt_hot_plateau. The prediction check is not built yet
+     - the P pair keeps its tt size at 125 C and is looked up by current density, with gm/ID between 5 and 20 S/A. The table tests still show the plateau of 18.5 to 21.2 S/A and the listed miss study:pfet_lvt_hot_plateau. The prediction check passes at ss_hot (GBW +2.3%, noise within 0.22 dB) and ff_hot (GBW -2.2%, noise within 0.23 dB)
    * - L3
      - N pair's VSB leaves the grid at the top of the common mode
      - As O2 (``test_common_modes_of_0_and_1_5_v_stay_on_the_grid``, n_only)
@@ -48,8 +48,8 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
      - nfet_03v3_nvt reaches 5 and 20 S/A at every corner and length at 27 C, VDS = 0.6 V, VSB of 0 and 0.2 V. At 125 C and L = 0.5 um its peak is 18.1 to 20.1 S/A at the grid's VGS = -0.6 V, listed as study:native_hot_range (``test_native_reaches_20_at_125``). On the cut tt table the width check fails the native device, with the lookup's reason on each point that it cannot reach. The cut curves top out near 9 S/A at L = 0.5 um and at 18.0 and 19.4 S/A for VSB = 0 at the longer lengths. On the full tables every native curve reaches 5 to 20 S/A in the width check at every corner
    * - L5
      - No bench proved start-up
-     - startup row at nine corners and the startup_removed fault
-     - not built yet
+     - the startup row at nine corners in ``signoff run`` (``benches/startup.sp``), the ``[[fault]]`` startup_removed, and the bench's own cases in ``tests/test_benches_more.py`` (``test_startup_live_bias``, ``test_startup_fails_with_a_dead_bias``, ``test_startup_slow_live_bias_reads_past_the_limit``)
+     - the first run found the bias dead at tt and ss_cold, because the pull-up MS2 had its gate on vbp, which sits at VDD while the core is dead. With a pull-up stack whose gates are at VSS the block starts within the ramp at all nine corners (startup_us = 0, settled 8.9 to 10 us after the ramp began). Without MS1 (the startup_removed fault) the row fails on the schematic: seven corners read the whole 100 us window, while at ff_hot and fs_hot the bias still starts from leakage, 10.5 and 4.2 us after the ramp
    * - B1
      - Pairs and class-AB stacks do not fit 1.5 V at ss_cold
      - The sizer's stack budget at every corner in ``build/reports/sizing.md``, with 50 mV spare required. cmsweep at ss_cold as the first simulation of a new netlist
@@ -65,7 +65,7 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - B4
      - GBW = gm_in / (2 pi Cm) reads high at ss
      - ``tests/test_sizer.py::test_two_pole_crossing_is_found_where_the_hand_calculation_puts_it``, ``test_nodal_loop_model_tends_to_gm_over_2_pi_cm`` and ``test_nodal_loop_model_gain_is_gm_r1_times_the_output_stage``. The prediction check
-     - the crossing of a two-pole loop with poles at 100 Hz and 2.2 MHz and A0 = 1e4 is found at 0.92 of gm / (2 pi C), within 0.1% of the hand value. The sizer's GBW is the crossing of a nodal loop model. At tt it reads the lowest GBW 17% over the schematic simulation, outside the 15% bar, listed as study:gbw_prediction_tt (``tests/test_prediction_reading.py``). The prediction check is not built yet
+     - the crossing of a two-pole loop with poles at 100 Hz and 2.2 MHz and A0 = 1e4 is found at 0.92 of gm / (2 pi C), within 0.1% of the hand value. The sizer's GBW is the crossing of a nodal loop model, which now includes the mirror side of the summing stage (``test_mirror_pole_lowers_the_crossing_as_a_doublet``). Without it the model read GBW 9 to 24% high. The prediction check passes at all nine corners, GBW within -5.3% (fs_hot) to +10.7% (ss_cold), and study:gbw_prediction_tt is removed
    * - B5
      - Letter's noise form 2 dB under simulation
      - As O3, and ``tests/test_crosscheck.py::test_table_agrees_with_second_route`` (records gamma and fco)
@@ -75,7 +75,7 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
 Second review of the plan
 -------------------------
 
-A second reading of the plan found three more cases. We took each through the plan and its arithmetic, and each holds. Their rules are in ``doc/benches.md``, and each stands in ``signoff/pending`` until what it names is built.
+A second reading of the plan found three more cases. We took each through the plan and its arithmetic, and each holds. Their rules are in ``doc/benches.md``, and each stood in ``signoff/pending`` until what it names was built.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +86,8 @@ A second reading of the plan found three more cases. We took each through the pl
      - Result
    * - R1 start-up with a dead bias
      - The startup figure compares the end of a transient with itself. With the input at mid-supply, the load pulls a dead output to 0.75 V, exactly where a live follower sits.
-     - startup bench: input at 0.5 V, supply current against the live operating point, output against the input
-     - not built yet, pending as review:startup_dead_bias
+     - startup bench: input at 0.5 V, supply current against the live operating point, output against the input (``tests/test_benches_more.py::test_startup_fails_with_a_dead_bias``, ``test_startup_fails_when_only_the_current_settles``, ``test_startup_fails_when_only_the_output_settles``, ``test_startup_live_bias``)
+     - built: a stand-in whose bias stays dead and whose output the load holds at 0.75 V reads the whole 100 us window, which fails the row, and so do a bias that settles without the output and the reverse. The reference current comes from an operating point at full supply before the transient. On the schematic the startup row holds at all nine corners
    * - R2 noise peak at the hand-over
      - At a hand-over where gm_in halves, 17 and 25 nV/rtHz become 24 and 50, about 55 nV/rtHz in all. Only three common modes are run.
      - noise bench at the 61 cmsweep common modes, highest at each frequency (``tests/test_benches.py``)

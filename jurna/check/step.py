@@ -67,7 +67,7 @@ def check_worst(where, figures):
 def report(runs, netlist):
     lines = ["# Step response", "",
              f"Unity-gain follower, 0.5 V step from 0.5 V and back, settling to 0.1% of the step. "
-             f"Simulated on the {netlist} by signoff sim, written by python -m jurna.check.step.", "",
+             f"Simulated by signoff sim on the {netlist}. Written by python -m jurna.check.step.", "",
              "| Corner | Slew rise (V/us) | Slew fall (V/us) | Settle rise (ns) | Settle fall (ns) "
              "| Overshoot rise (%) | Overshoot fall (%) |",
              "|---|---|---|---|---|---|---|"]
@@ -87,7 +87,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jurna.check.step")
     parser.add_argument("runs", nargs="+", help="signoff sim output of the step bench, one per corner")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--netlist", default="schematic, as the block is not laid out yet")
+    parser.add_argument("--netlist", default="schematic (the block is not laid out yet)")
     args = parser.parse_args(argv)
     try:
         runs = [read_run(path) for path in args.runs]

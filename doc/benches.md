@@ -12,7 +12,9 @@ Each row of the specification names its bench. The benches are plain ngspice dec
 | offset | unity follower with INP at vdd/2, operating point, one mismatch sample per run | vos_mv (out - inp, signed) |
 | step | unity follower, INP stepped from 0.5 V to 1.0 V and back with 1 ns edges, each level held for 10 us | slew, 0.1% settling and overshoot of each edge, and slew_v_us, settle_ns, overshoot_pct, the worst of the two |
 
-A common mode whose loop gain has no falling 0 dB crossing, or whose low-frequency phase is more than 45 degrees from 0, makes cmsweep print an error and exit with status 1, so the run fails. cmsweep, noise and supply also print hold_mv, the largest distance of the output from mid-supply, which gates nothing.
+A common mode whose loop gain has no falling 0 dB crossing, or whose low-frequency phase is more than 45 degrees from 0, makes cmsweep print an error and exit with status 1, so the run fails. The same happens when the loop gain rises above 0 dB again anywhere above 1.5 times the crossing, because a resonance there is not seen in the phase margin. cmsweep prints the highest loop gain above 1.5 times the crossing over the sweep as resonance_db. It reads the loop gain at its 20 points a decade, so a resonance narrow enough to fall between two points is missed (listed as bench:cmsweep_narrow_resonance). cmsweep, noise and supply also print hold_mv, the largest distance of the output from mid-supply, which gates nothing.
+
+The common-mode step of cmsweep is the deck's own parameter cm_step, 25 mV (61 common modes). `make mc` runs it at 5 mV with `signoff sim --at cm_step=0.005`.
 
 `tests/test_benches.py` runs the three decks on a stand-in amplifier in `tests/cases/standin_opamp.spice`. The stand-in is a two-pole amplifier with a known gain, GBW, phase margin, noise and supply current that vary with the common mode. The test compares each figure with the hand values (GBW within 1%, phase margin within 0.5 degrees), and checks that a stand-in with twice the GBW, one with a gain under unity and one with a single dead common mode are caught. The stand-in is a test input and never part of the block.
 
@@ -23,7 +25,10 @@ A common mode whose loop gain has no falling 0 dB crossing, or whose low-frequen
 - Unequal clamps 40 mV and 30 mV from the rails, and clamps just past the 100 mV limit.
 - A built-in offset of +3 mV and -2 mV.
 - A live start (4.91 us), a start set by the output, a slow start read past the limit (32.5 us) and a late pulse of supply current that moves the last entry.
-- Runs that must exit with status 1 and no figure: a dead bias, a bias that settles without the output and the reverse, an entry in the last 10 us of the start-up window, a level that does not settle within 10 us, an output that cannot reach the step, and a missing cell.
+- Start-up runs that must read the whole window of 100 us, which fails the row: a dead bias, a bias that settles without the output and the reverse, and an entry in the last 10 us of the window.
+- Runs that must exit with status 1 and no figure: a level that does not settle within 10 us, an output that cannot reach the step, and a missing cell.
+
+`tests/test_benches.py` also gives the stand-in a series RLC in its third pole. A resonance at 31.6 MHz with Q = 34 must read within 0.1 dB of the hand value, and one with Q = 168 must fail cmsweep.
 
 ## Swing
 
@@ -36,15 +41,15 @@ The startup deck applies the start-up rule below.
 - The supply source is `dc {vdd} pwl(0 0 10u {vdd})`. ngspice takes the dc value for `op`, so the first analysis is the operating point of the live block at full supply, and its supply current is the reference (iq_live_ua).
 - The transient then starts from zero initial conditions (`uic`), ramps VDD in 10 us and runs for 100 us past the ramp with a 50 ns maximum step. INP stays at 0.5 V and INN is tied to OUT.
 - startup_us is the time from the end of the ramp to the last entry into both bands, the supply current within 10% of the reference and the output between 0.45 V and 0.55 V. The entry is interpolated between samples, and a block that meets both bands before the ramp ends reads 0.
-- If either band is missed at the last sample, the deck prints which one, prints no startup_us and exits with status 1. A start slower than the 20 us limit but inside the window still reads, so it fails on its figure.
-- An entry in the last 10 us of the window fails in the same way, because an oscillating block can pass through both bands there by chance.
-- out_final_v, the output at the end of the window, is printed for the log and gates nothing.
+- If either band is missed at the last sample, the deck prints which one on a line that starts with "not started:", and startup_us is the window's 100 us, a lower bound that fails the row. A start slower than the 20 us limit but inside the window reads its own time and fails on it.
+- An entry in the last 10 us of the window reads the whole window in the same way, because an oscillating block can pass through both bands there by chance.
+- out_final_v, the output at the end of the window, and settled_us, the entry time counted from the start of the ramp, are printed for the log and gate nothing.
 
 ## Offset
 
 The amplifier is a unity follower at vdd/2 with the real load, and the deck takes one operating point. vos_mv = v(out) - v(inp) in mV, with its sign. The deck holds one mismatch sample, and signoff sets the seed and the mismatch switch. The stretch row offset_sigma takes the standard deviation of 40 samples at tt.
 
-Note that the kit divides its threshold mismatch by sqrt(l * w * mult), and the netlist multiplies devices with `m`, which leaves `mult` at 1. Every multi-finger instance therefore draws the mismatch of a single finger. We checked this with a diode-connected nfet_01v8_lvt (W = 2 um, L = 2 um) at m = 1 and m = 16 over 12 seeds, and both showed the same 2.70 mV spread of VGS. The offset sigma on this netlist is pessimistic by up to the square root of each device's finger count.
+Note that the kit divides its threshold mismatch by sqrt(l * w * mult). An instance multiplied by `m` alone keeps `mult` at 1 and draws the mismatch of a single finger. A diode-connected nfet_01v8_lvt (W = 2 um, L = 2 um) at m = 1 and m = 16 showed the same 2.70 mV spread of VGS over 12 seeds. The sizer and the pair generator therefore write `mult` equal to `m` on every device.
 
 ## Step response
 
@@ -60,20 +65,47 @@ A level counts as unsettled when its output step differs from the input step by 
 
 ## Figures on the schematic
 
-We ran each of the four benches once with `signoff sim signoff/r2r_opamp.toml BENCH --corner tt --schematic` at commit 65f9e36, on the netlist that `make netlist` wrote at commit c6a9dd7, and startup also at ss_cold and ff_hot.
+The first runs of the four benches, with `signoff sim signoff/r2r_opamp.toml BENCH --corner tt --schematic` on the netlist of commit c6a9dd7, found the block unfit:
 
-| Bench | Corner | Result |
+- startup read no figure at tt and ss_cold, because the bias stayed dead (vbn at 31 and 19 mV, 0.84 uA and 1 nA of supply current against 85.8 and 47.6 uA live). At ff_hot the bias started but the follower oscillated between 0.25 and 0.78 V.
+- step settled on the rising edge at tt (2.05 V/us, 544 ns, 0.20%), but after the falling edge the follower oscillated at about 22 MHz between 0.18 and 0.85 V. A 1 mV step at 0.5 V grew into the same oscillation, and a copy with `reltol=1e-5` and a 0.5 ns step showed it too. Only sf_hot and sf_cold settled.
+- offset read a sigma of 8.46 mV over 40 samples, because no device carried `mult`.
+
+`doc/sizer.md` gives the changes to the circuit. On the netlist of commit be6aa10, the `signoff run` of its CI run reads:
+
+| Row | Worst | Corner |
 |---|---|---|
-| swing | tt | headroom_high_mv = 31.9, headroom_low_mv = 10.8, both met |
-| offset | tt, 40 samples | vos_mv from -15.7 to 20.2, sigma 8.46 mV against 1.5 mV (0.053 mV without mismatch) |
-| step | tt | rising edge 2.05 V/us, 544 ns, 0.20%. The falling edge does not settle. |
-| startup | tt | no figure, the bias stays dead |
-| startup | ss_cold | no figure, the bias stays dead |
-| startup | ff_hot | no figure, the bias starts and the follower oscillates |
+| swing_high | 42.3 mV | sf_hot |
+| swing_low | 16.2 mV | ss_hot |
+| startup | 0 us at every corner, settled 8.9 to 10.0 us after the ramp began | |
+| offset_sigma | 1.13 mV, 40 samples | tt |
 
-At tt the step bench's output ends the low level at 0.62 V and moves by 615 mV over its second half, while the high level at 1.0 V is steady. A copy of the tt deck with `reltol=1e-5` and a 0.5 ns maximum step shows the same oscillation, at about 22 MHz between 0.18 V and 0.85 V, and a 1 mV step at 0.5 V grows into it as well. cmsweep holds the output at mid-supply, so its phase margin does not cover this operating point. Of the other eight corners, the step bench settles only at sf_hot and sf_cold. The low level oscillates at the other six, and at fs_hot the high level does as well.
+`make mc` on the same netlist reads an offset sigma of 1.11 mV over 300 samples at tt, from -3.06 to +3.61 mV. Its cmsweep at 5 mV steps finds the same worst figures as the 25 mV sweep at every corner (2.855 against 2.855 MHz at ss_cold, 57.68 against 57.69 degrees at ff_hot). Its resonance_db is -3.23 to -3.37 dB, which is the loop gain at 1.5 times the crossing itself, so no resonance rises past the crossing at any common mode. `make report` in the same CI run gives the step figures (`build/reports/step.md`):
 
-Copies of the startup decks that also wrote vbn, vbp and ns show why start-up fails. At tt and ss_cold the bias does not start, and at the end of the window vbn is 31 mV and 19 mV, vbp is within 25 mV of VDD, and the supply current is 0.84 uA and 1 nA against 85.8 uA and 47.6 uA at the operating point. The output sits at 90 mV and 50 mV, not at mid-supply, so the output band catches the dead bias as well as the current band. The start-up device XMS2 has its gate on vbp, so it is off while vbp sits at VDD, and ns stays at or below 0.17 V. At ff_hot vbn and vbp reach their operating-point values (0.44 V and 1.21 V), but the follower at 0.5 V oscillates between 0.25 V and 0.78 V, with a supply current from -138 uA to 1147 uA over the last 50 us.
+| Corner | Slew rise / fall (V/us) | Settling rise / fall (ns) | Overshoot rise / fall (%) |
+|---|---|---|---|
+| tt | 2.57 / 2.97 | 244 / 235 | 0.06 / 0.10 |
+| ss_hot | 2.28 / 2.65 | 307 / 292 | 0.06 / 0.06 |
+| ff_cold | 3.03 / 3.64 | 214 / 231 | 0.21 / 0.19 |
+
+The slowest edge is the rising one at ss_hot, 2.28 V/us and 307 ns to 0.1%.
+
+## Corner crossings
+
+`make crossings` runs the benches of every binding row at four corners of `signoff/crossings.toml` that set the passives against the transistors: ss with low resistors and capacitors at -40 and 125 C, and ff with high ones at -40 and 125 C. It ran once on the netlist of commit be6aa10, outside CI. Every binding row holds at all four.
+
+| Row | Worst | Corner |
+|---|---|---|
+| gain | 78.6 dB | ss_cold_low_rc |
+| gbw | 2.96 MHz | ff_cold_high_rc |
+| pm | 56.4 deg | ss_hot_low_rc |
+| swing_high | 41.4 mV | ss_hot_low_rc |
+| swing_low | 16.4 mV | ss_hot_low_rc |
+| noise_100k | 41.5 nV/rtHz | ff_hot_high_rc |
+| iq | 154.3 uA | ss_hot_low_rc |
+| startup | 0 us | every crossing |
+
+The phase margin is the thinnest, 1.4 degrees over the limit at ss_hot_low_rc, where the low capacitors and the larger bias current of the low resistor both raise the crossing. No crossing is kept as a row of the project's configuration, because none misses a binding row.
 
 ## Review rules
 
@@ -85,7 +117,7 @@ A dead bias can pass a start-up figure that only compares the end of a transient
 
 - The input is held at 0.5 V, away from mid-supply.
 - The supply current is compared with the operating-point current of the live block at the same corner, and the output with the input.
-- A run that never brings both within 10% fails and prints no start-up time.
+- A run that never brings both within 10% reads the whole window, which fails the row.
 
 ## Noise over the common mode
 

@@ -6,19 +6,20 @@ The pair generator draws `pair_n` and `pair_p` from the `pairs` entry of `build/
 
 ## Circuit
 
-Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um with m fingers. The pairs are the `pair_n` and `pair_p` subcircuits that the pair generator draws.
+Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um with m fingers and `mult` equal to m, so that the kit's mismatch falls with the finger count. The pairs are the `pair_n` and `pair_p` subcircuits that the pair generator draws.
 
 | Part | Devices | Notes |
 |---|---|---|
 | Bias core | MB1 to MB4, R1 | Constant-gm core, K = 4, R1 on res_high_po. One unit is 1 uA at tt. |
-| Start-up | MS1 to MS3 | MS2 is a weak mirror of the core that pulls ns up while the core is dead, MS1 then feeds the NMOS diode, and MS3 releases it once the core runs. |
+| Start-up | MS1, MS2A to MS2F, MS3 | Six pfet_01v8_lvt of L = 8 um in series, their gates at VSS, pull ns up with about 1 uA. While the core is dead MS1 then feeds the NMOS diode from vbp, and once the core runs MS3 sinks several times the pull-up's current and turns MS1 off. |
 | Input pairs | pair_n (MN1, MN2), pair_p (MP1, MP2), tail MPT | The P pair's well is at VDD, so its VSG grows at a common mode of 0 V, where the summing stage needs the room. |
 | Current switch | MPS, mirror MNM1 and MNM2 | MPS hands the tail to the N pair's mirror as the common mode rises. Its gate bias vsw comes from a diode stack. |
 | Summing stage | sinks MN3, MN4, cascodes MN5, MN6, MP5, MP6, top mirror MP3, MP4 | Fixed sinks below and a cascoded pfet_01v8 mirror on top. The P pair's current never passes the NMOS sinks, whose gamma is twice the PMOS one. The standard-threshold mirror keeps its gate low enough for the cascode at hot corners. |
 | Class-AB control | MPAB, MNAB (floating), MPF, MNF (floating source) | Native nfet_03v3_nvt for the NMOS half, so each bias stack holds one VGS and a small native VGS. |
 | Class-AB bias stacks | MPD1, MPD2, MNDS and MND1, MND2, MPDS | Each stack replicates one output device and one floating device. |
 | Output | MPO (pfet_01v8_lvt), MNO (nfet_01v8_lvt) | Both low-threshold, so the floating devices between their gates keep some VDS at cold corners. |
-| Compensation | CM1 (OUT to the top cascode source), CM2 (OUT to the bottom one) | cap_mim_m3_1 cells of 20 x 20 um, repeated with m. |
+| Compensation | CM1 (OUT to the top cascode source), CM2 (OUT to the bottom one), CG1 (OUT to xp), CG2 (OUT to yn) | CM1 and CM2 are cap_mim_m3_1 cells of 20 x 20 um, repeated with m. CG1 and CG2 are one 11 x 11 um cell each, about 0.25 pF. |
+| Bias decoupling | MCVBNC, MCVBPC, MCVSW, MCVBABP, MCVBABN | nfet_01v8_lvt capacitors of L = 8 um from each bias to VSS, 60 fingers on the cascode biases and 40 on the others, about 0.13 pF a finger. |
 | Cascode and switch biases | MNCB, MPCB, MSW with their feeders | Diode stacks fed from the core, each chosen to sit inside its window at every corner. |
 
 ## Sizing steps
@@ -26,7 +27,7 @@ Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um 
 1. The core resistor gives 1 uA in the core's PMOS branch at tt from the VGS of MB1 against MB2. At every corner both branch currents are solved again from the tables and the resistor at that corner and temperature. MB4 copies MB3 at a VDS about 0.5 V higher, so the NMOS branch carries about 5% more, and every mirror takes the current of the branch whose diode it copies. The PMOS branch moves from 0.75 uA (ss_cold) to 1.42 uA (ff_hot).
 2. Every other device is sized at tt by its current and a chosen current density, and the mirrors are whole numbers of fingers per unit.
 3. The three bias voltages are chosen from diode stacks of whole fingers, tabled lengths and whole units of current (for vbpc also a replica of the output PMOS below a second diode). For each candidate the sizer computes the stack's voltage at all nine corners and keeps the one deepest inside the window that keeps the summing stage and the pairs saturated (vbnc, vbpc), or that keeps the hand-over 50 mV inside the pairs' overlap with the switch wholly on at 1.5 V (vsw).
-4. The Miller capacitance is the largest whole count of unit cells per path whose predicted lowest GBW over every corner and common mode is 1.3 times the limit.
+4. The Miller capacitance is the largest whole count of unit cells per path whose predicted lowest GBW over every corner and common mode is 1.25 times the limit. The margin covers the prediction check's 15% and the dip near 0.5 V of common mode, which the model does not see.
 5. Every corner is predicted at common modes of 0 V (P pair only), the switch's hand-over (both pairs) and 1.5 V (N pair only). Other corners keep the tt sizes and are looked up by current density, so gm/ID is a result there.
 
 The gds of a device between two tabled VDS values is interpolated on a log scale. Near saturation it falls several times between the grid's 0.1 and 0.2 V, and a linear blend read the summing stage's gds three times high.
@@ -35,7 +36,7 @@ A diode whose VGS, and so VDS, falls below the tables' first VDS row of 0.1 V is
 
 ## Predictions
 
-Gain is the DC value of the loop model. GBW and phase margin come from its 0 dB crossing. The loop model is a nodal small-signal model of the two cascode source nodes, the joined output gates and the output, with both Miller capacitors, the output's gate-drain feedthrough and the real load. Its poles follow from solving it, so GBW is never taken as gm_in / (2 pi Cm).
+Gain is the DC value of the loop model. GBW and phase margin come from its 0 dB crossing. The loop model is a nodal small-signal model of the output side's two cascode source nodes, the joined output gates and the output, with both Miller capacitors, the gate capacitors and the output's gate-drain feedthrough, and the real load. The mirror side adds its two cascode sources and the mirror's gate x1, joined with y1. Half of each pair's signal reaches the output only through the mirror, and the gates of MP3 and MP4 (157 fingers each) put a pole there not far above the crossing. Without the mirror side the model read GBW 9 to 24% high (worst at ff_cold) and the phase margin 10 to 15 degrees high. The poles follow from solving the model, so GBW is never taken as gm_in / (2 pi Cm).
 
 Input noise at 1 kHz and 100 kHz sums the pair devices and the summing-stage sources and sinks, each as 4kT gamma gm (1 + (fco / f)^ef) from the tables and referred to the input by gm_in squared. The report prints each device's share in that form and in the letter's form 4kT gamma / gm (1 + fco / f).
 
@@ -45,40 +46,52 @@ The stack budget reports at every corner the spare voltage of each class-AB stac
 
 ## Results
 
-From `make netlist` at commit c6a9dd7 in a clean checkout, on the tables that `make tables` built in this checkout from the sources of commit 1051617 (their model hashes are printed in the report). The sizer meets every predicted row and writes the netlist.
+From `make netlist` at commit be6aa10 in a clean clone, run by `.ci/run`, on the tables that the same run built. The sizer meets every predicted row and writes the netlist with three 20 x 20 um cells per Miller path.
 
 | Corner | Gain (dB) | GBW (MHz) | PM (deg) | Noise 100 kHz (nV/rtHz) | Iq P / N state (uA) |
 |---|---|---|---|---|---|
-| tt | 79.7 | 3.49 | 84 | 32.4 | 100 / 110 |
-| ss_hot | 76.5 | 2.66 | 85 | 41.1 | 105 / 115 |
-| ss_cold | 76.9 | 2.81 | 86 | 29.0 | 67 / 76 |
-| ff_hot | 79.7 | 4.39 | 83 | 37.7 | 172 / 185 |
-| ff_cold | 81.9 | 4.96 | 83 | 25.5 | 103 / 115 |
-| sf_hot | 80.4 | 3.40 | 85 | 38.9 | 140 / 142 |
-| sf_cold | 78.4 | 3.59 | 85 | 27.5 | 80 / 88 |
-| fs_hot | 75.9 | 3.11 | 84 | 43.2 | 159 / 172 |
-| fs_cold | 80.2 | 3.71 | 84 | 27.2 | 87 / 97 |
+| tt | 79.7 | 3.92 | 67 | 32.4 | 101 / 112 |
+| ss_hot | 76.5 | 3.06 | 71 | 41.1 | 106 / 116 |
+| ss_cold | 76.9 | 3.16 | 70 | 29.0 | 68 / 77 |
+| ff_hot | 79.7 | 4.99 | 65 | 37.7 | 174 / 186 |
+| ff_cold | 81.9 | 5.45 | 64 | 25.5 | 105 / 117 |
+| sf_hot | 80.4 | 3.88 | 70 | 38.9 | 141 / 143 |
+| sf_cold | 78.4 | 4.00 | 68 | 27.5 | 80 / 89 |
+| fs_hot | 75.9 | 3.58 | 69 | 43.2 | 161 / 174 |
+| fs_cold | 80.2 | 4.15 | 67 | 27.2 | 88 / 99 |
 
-Every stack keeps 50 mV, the least being the class-AB PMOS stack at sf_cold (74 mV) and the hand-over above the N pair's start at sf_cold (67 mV).
+Every stack keeps 50 mV, the least being the class-AB PMOS stack at sf_cold (74 mV).
 
-`signoff run` at the same commit, in the same checkout, simulates the schematic with the benches of `benches/` at the nine corners:
+`signoff run` in the same CI run simulates the schematic with the benches of `benches/` at the nine corners, and the offset bench over 40 mismatch samples at tt:
 
 | Row | Worst on the schematic | Corner | Limit |
 |---|---|---|---|
 | gain | 75.7 dB | ss_cold | at least 75 |
-| gbw | 2.33 MHz | ss_cold | at least 2 |
-| pm | 68.8 deg | ff_hot | at least 55 |
+| gbw | 2.86 MHz | ss_cold | at least 2 |
+| pm | 57.7 deg | ff_hot | at least 55 |
+| swing_high | 42.3 mV | sf_hot | at most 100 |
+| swing_low | 16.2 mV | ss_hot | at most 100 |
 | noise_100k | 42.2 nV/rtHz | ss_hot | at most 45 |
-| iq | 190.6 uA | ff_hot | at most 200 |
+| iq | 191.9 uA | ff_hot | at most 200 |
+| startup | 0 us | every corner | at most 20 |
 | noise_1k (stretch) | 103.7 nV/rtHz | ss_hot | at most 60 |
-| gbw_spread (stretch) | 47.9% | fs_hot | at most 30 |
+| offset_sigma (stretch) | 1.13 mV | tt, 40 samples | at most 1.5 |
+| gbw_spread (stretch) | 53.2% | fs_hot | at most 30 |
 
-Every binding row that these benches measure holds at every corner on the schematic, with thin margins on gain and Iq. The two stretch rows miss at every corner, noise_1k mostly from the P pair's flicker noise.
+Every binding row holds at every corner on the schematic, with thin margins on gain (0.7 dB), phase margin (2.7 degrees) and Iq (8 uA). noise_1k and gbw_spread miss at every corner, noise_1k mostly from the P pair's flicker noise. The prediction check compares the predictions above with these runs (`doc/prediction_check.md`).
 
-The first reading of the accuracy bars at tt (`tests/test_prediction_reading.py`): the predicted 100 kHz noise is 32.4 nV/rtHz against 33.5 simulated, 0.28 dB low, inside the 2 dB bar. The predicted lowest GBW is 3.49 MHz against 2.99 MHz simulated, 17% high, outside the 15% bar. The simulated lowest GBW lies near a common mode of 0.5 V, between the model's 0 V and hand-over points, and at 0 V the two differ by 11.5% (3.49 against 3.13 MHz). It stands as study:gbw_prediction_tt.
+## Changes after the first bench runs
+
+The swing, startup, offset and step benches found three faults of the netlist of commit c6a9dd7 that the earlier benches could not see.
+
+- The start-up pull-up MS2 was a mirror of the core with its gate on vbp. While the core is dead vbp sits at VDD, so MS2 was off, and the bias stayed dead at tt and ss_cold. The pull-up is now a stack of six long PMOS devices with their gates at VSS. It adds about 1 uA to Iq.
+- A follower near 0.5 V rang at 22 to 30 MHz at six corners. The cascode, switch and class-AB biases come from diodes of a few microamperes, and the large gates on them carried them along with their sources. MOS capacitors from each bias to VSS removed the small-signal resonance. At fs_hot a follower that sources a few hundred microamperes still peaked near 0 dB at 30 to 40 MHz, and after a falling step it fell into a limit cycle. CG1 and CG2, about 0.25 pF from the output to each output gate, keep that peak at least 10.9 dB under 0 dB at fs_hot for output currents of -600 to +600 uA, with the common mode and the output at 0.5 V. With them the sizer's GBW prediction fell below its margin at four cells a path, and it now takes three.
+- The netlist gave no `mult`, so every multi-finger device drew the mismatch of one finger, and the offset sigma read 8.46 mV. With `mult` equal to m it reads 1.13 mV.
+
+cmsweep holds the output at mid-supply, so its phase margin did not cover a follower at 0.5 V. It now also fails a common mode whose loop gain rises above 0 dB again past the crossing.
 
 Other known limits of the model, found by comparing its operating points with simulated ones:
 
-- The phase margin reads 10 to 15 degrees high.
-- The common mode is taken at three points only, so a dip of gain, GBW or noise between them is missed by the prediction, though not by the benches.
+- The phase margin reads 4 to 8 degrees high.
+- The common mode is taken at three points only, so a dip of gain, GBW or noise between them is missed by the prediction, though not by the benches. The lowest simulated GBW lies near 0.5 V of common mode, a few percent under the value at 0 V (4.5% at tt and 6% at ss_cold on the netlist of commit c6a9dd7).
 - The output gates leave the floating class-AB devices 0.2 to 0.3 V at tt but only 0.02 to 0.12 V at ss_cold and sf_cold (model figures), where they run near or in triode. The report lists every operating point whose VDS or VSB lies off the tables' grid and was taken at its nearest end: these devices at ss_cold and sf_cold, and the N pair at the hand-over there, whose VDS reaches 1.25 V.
