@@ -6,6 +6,7 @@ PROCESSES = tt ss ff sf fs
 TABLES = $(PROCESSES:%=build/tables/%.parquet)
 WIDTH_TABLES = $(PROCESSES:%=build/tables/width/%.parquet)
 SPEC = specs/r2r_opamp.toml
+SIZER = $(PYTHON) -m jurna.sizer --spec $(SPEC) --limits signoff/r2r_opamp.limits.toml --tables build/tables
 CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.py raw.py tables.py passives.py)
 
 # The five corner runs are single-threaded ngspice processes, and all five
@@ -43,12 +44,12 @@ widthcheck: $(TABLES) $(WIDTH_TABLES)
 netlist: build/sizing.json
 
 build/sizing.json: $(TABLES) build/tables/passives.parquet $(wildcard jurna/sizer/*.py) signoff/r2r_opamp.limits.toml
-	$(PYTHON) -m jurna.sizer --spec $(SPEC) --limits signoff/r2r_opamp.limits.toml --tables build/tables
+	$(SIZER)
 
 # The sizer again from the built tables, without their prerequisites. A
 # planted fault's copy runs this after its patch to the sizer.
 sizer:
-	$(PYTHON) -m jurna.sizer --spec $(SPEC) --limits signoff/r2r_opamp.limits.toml --tables build/tables
+	$(SIZER)
 
 bench-tables:
 	$(PYTHON) -m jurna.characterise.bench --spec $(SPEC)

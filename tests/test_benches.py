@@ -186,8 +186,12 @@ def assert_cmsweep(figures, expected):
 
 # BENCH DECKS
 
-@pytest.mark.parametrize("bench", ["cmsweep", "noise", "supply"])
-def test_bench_is_a_plain_deck(bench):
+SUPPLY_CARD = ["vsup", "vdd", "0", "{vdd}"]
+OWN_PARAMETERS = {"cmsweep": {"cm_step"}}   # a deck's own settings, never one that signoff supplies
+
+
+def plain_deck_control(bench, supply=SUPPLY_CARD):
+    """Checks the deck's form and returns the lines of its control script."""
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     assert lines[0].strip() and lines[0][0] not in ".*"
     assert lines[-1].lower() == ".end"
@@ -195,16 +199,20 @@ def test_bench_is_a_plain_deck(bench):
     control = lines[lines.index(".control"):lines.index(".endc")]
     cards = [line.split() for line in netlist if line.strip() and line[0] != "*"]
     assert ["xdut", "vdd", "0", "inp", "inn", "out", "r2r_opamp"] in cards
-    assert ["vsup", "vdd", "0", "{vdd}"] in cards
+    assert supply in cards
     assert ["vmid", "mid", "0", "{vdd/2}"] in cards
     assert ["rl", "out", "mid", "{rload}"] in cards
     assert ["cl", "out", "mid", "{cload}"] in cards
     assert not [card for card in cards if card[0].lower() in (".include", ".lib", ".subckt", ".temp", ".model", ".option", ".options")]
-    # A deck may set its own sweep parameters, never one that signoff supplies
-    supplied = {"vdd", "cload", "rload", "temp"}
-    assert not [card for card in cards if card[0].lower() == ".param"
-                and {word.split("=")[0].lower() for word in card[1:]} & supplied]
+    parameters = {word.split("=")[0].lower() for card in cards if card[0].lower() == ".param" for word in card[1:]}
+    assert parameters <= OWN_PARAMETERS.get(bench, set())
     assert not [line for line in control if "{" in line]
+    return control
+
+
+@pytest.mark.parametrize("bench", ["cmsweep", "noise", "supply"])
+def test_bench_is_a_plain_deck(bench):
+    control = plain_deck_control(bench)
     assert len([line for line in control if re.match(r"\s*while\b", line)]) == 1
 
 

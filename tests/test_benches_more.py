@@ -5,7 +5,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from test_benches import BENCHES, RLOAD, ROOT, VDD, bench_deck, clean, ngspice, spice_number
+from test_benches import (RLOAD, ROOT, SUPPLY_CARD, VDD, bench_deck, clean, ngspice, plain_deck_control,
+                          spice_number)
 
 CASES = ROOT / "tests" / "cases"
 FOLLOWER = CASES / "standin_follower.spice"
@@ -80,22 +81,12 @@ def assert_not_started(result, says):
 
 # BENCH DECKS
 
+STARTUP_SUPPLY_CARD = ["vsup", "vdd", "0", "dc", "{vdd}", "pwl(0", "0", "10u", "{vdd})"]
+
+
 @pytest.mark.parametrize("bench", BENCH_FIGURES)
 def test_bench_is_a_plain_deck(bench):
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
-    assert lines[0].strip() and lines[0][0] not in ".*"
-    assert lines[-1].lower() == ".end"
-    netlist = lines[1:lines.index(".control")]
-    control = lines[lines.index(".control"):lines.index(".endc")]
-    cards = [line.split() for line in netlist if line.strip() and line[0] != "*"]
-    assert ["xdut", "vdd", "0", "inp", "inn", "out", "r2r_opamp"] in cards
-    supply = ["vsup", "vdd", "0", "dc", "{vdd}", "pwl(0", "0", "10u", "{vdd})"] if bench == "startup" else ["vsup", "vdd", "0", "{vdd}"]
-    assert supply in cards
-    assert ["vmid", "mid", "0", "{vdd/2}"] in cards
-    assert ["rl", "out", "mid", "{rload}"] in cards
-    assert ["cl", "out", "mid", "{cload}"] in cards
-    assert not [card for card in cards if card[0].lower() in (".include", ".lib", ".subckt", ".param", ".temp", ".model", ".option", ".options")]
-    assert not [line for line in control if "{" in line]
+    control = plain_deck_control(bench, STARTUP_SUPPLY_CARD if bench == "startup" else SUPPLY_CARD)
     assert [line for line in control if line.strip() == "quit 1"]
 
 

@@ -234,24 +234,24 @@ class CornerModel:
         gm_p = pair_p["gm"] if pair_p else 0.0
         gm_n = pair_n["gm"] if pair_n else 0.0
         mpo, mno = points["MPO"], points["MNO"]
+
+        def side(source, cascode, pair, miller):
+            """A cascode's source node: its current source, the pair's drain and a Miller capacitor."""
+            return Side(points[cascode], points[source]["gds"] + (pair["gds"] if pair else 0.0),
+                        points[source]["cdd"] + points[cascode]["cgg"] + (pair["cdd"] if pair else 0.0), miller)
+
         loop = LoopModel(
             gm_p=gm_p, gm_n=gm_n,
-            top=Side(points["MP6"], points["MP4"]["gds"] + (pair_n["gds"] if pair_n else 0.0),
-                     points["MP4"]["cdd"] + points["MP6"]["cgg"] + (pair_n["cdd"] if pair_n else 0.0),
-                     self.capacitance / 2),
-            bottom=Side(points["MN6"], points["MN4"]["gds"] + (pair_p["gds"] if pair_p else 0.0),
-                        points["MN4"]["cdd"] + points["MN6"]["cgg"] + (pair_p["cdd"] if pair_p else 0.0),
-                        self.capacitance / 2),
+            top=side("MP4", "MP6", pair_n, self.capacitance / 2),
+            bottom=side("MN4", "MN6", pair_p, self.capacitance / 2),
             gate_cap=mpo["cgg"] + mno["cgg"] + points["MP6"]["cdd"] + points["MN6"]["cdd"],
             feedthrough=mpo["cgd"] + mno["cgd"] + 2 * self.gate_capacitance,
             gm_out=mpo["gm"] + mno["gm"],
             g_out=mpo["gds"] + mno["gds"] + 1 / self.corner.rload,
             load=self.corner.cload + mpo["cdd"] + mno["cdd"],
             mirror=Mirror(
-                top=Side(points["MP5"], points["MP3"]["gds"] + (pair_n["gds"] if pair_n else 0.0),
-                         points["MP3"]["cdd"] + points["MP5"]["cgg"] + (pair_n["cdd"] if pair_n else 0.0), 0.0),
-                bottom=Side(points["MN5"], points["MN3"]["gds"] + (pair_p["gds"] if pair_p else 0.0),
-                            points["MN3"]["cdd"] + points["MN5"]["cgg"] + (pair_p["cdd"] if pair_p else 0.0), 0.0),
+                top=side("MP3", "MP5", pair_n, 0.0),
+                bottom=side("MN3", "MN5", pair_p, 0.0),
                 gate=points["MP3"], copy=points["MP4"],
                 capacitance=(points["MP3"]["cgg"] + points["MP4"]["cgg"] + points["MP5"]["cdd"]
                              + points["MN5"]["cdd"])))

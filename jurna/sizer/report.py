@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .netlist import pair_cells
 from .predict import STATES
-from .run import ROWS, misses, stack_misses
+from .run import GATE_PATHS, ROWS, misses, stack_misses
 
 STATE_NAMES = {"p_only": "0 V (P pair)", "handover": "hand-over (both)", "n_only": "1.5 V (N pair)"}
 
@@ -77,8 +77,9 @@ def write_report(path, design, results, limits, header, stopped=None):
     lines += _table(["Device", "Model", "W (um)", "L (um)", "Fingers", "Role", "ID (uA)", "gm/ID (S/A)",
                      "gm (uS)", "gm/gds", "VDS (V)", "VSB (V)"], device_rows(design, results))
     resistor = design.resistor
-    cascode = [capacitor for capacitor in design.capacitors if capacitor["bottom"] not in ("xp", "yn")]
-    gate = [capacitor for capacitor in design.capacitors if capacitor["bottom"] in ("xp", "yn")]
+    gate_names = {name for name, _ in GATE_PATHS}
+    cascode = [capacitor for capacitor in design.capacitors if capacitor["name"] not in gate_names]
+    gate = [capacitor for capacitor in design.capacitors if capacitor["name"] in gate_names]
     lines += ["", f"The core resistor R1 is res_high_po, W = {resistor['w_um']:g} um and L = {resistor['l_um']:g} um "
               f"({resistor['ohms_tt'] / 1e3:.1f} kOhm at tt). The Miller capacitors are "
               f"{len(cascode)} paths of {design.capacitor['count']} cap_mim_m3_1 cells of "
