@@ -31,7 +31,8 @@ let iq_live_ua = iq_live * 1e6
 print iq_live_ua
 
 * SUPPLY RAMP
-tran 10n $&stop 0 50n uic
+let tmax = 50n
+tran 10n $&stop 0 $&tmax uic
 let samples = length(time)
 let out_final_v = v(out)[samples - 1]
 print out_final_v
@@ -86,7 +87,10 @@ if entry > stop - 10u
 end
 
 * FIGURES
-let startup_us = (entry - ramp_end) * 1e6
+* The time is rounded up to whole steps of the transient. A start a fraction of a step
+* after the ramp would otherwise print a few ns in us, which signoff refuses as a figure
+* in the wrong unit.
+let startup_us = ceil((entry - ramp_end) / tmax) * tmax * 1e6
 print startup_us
 .endc
 .end

@@ -68,6 +68,7 @@ def assert_fails(result, bench, says, absent=None):
 
 
 WINDOW_US = 100.0                    # the startup bench's window after the ramp
+STARTUP_STEP_US = 0.05               # its maximum step, to which startup_us is rounded up
 
 
 def assert_not_started(result, says):
@@ -270,6 +271,15 @@ def expected_startup(values):
     return max(current, output)
 
 
+def assert_startup(figures, expected, tolerance=STARTUP_US):
+    """The entry after the ramp, from the unrounded settled_us, lies within tolerance of
+    the hand value, and startup_us is that time rounded up to whole steps."""
+    entry = figures["settled_us"] - RAMP * 1e6
+    assert entry == pytest.approx(expected, abs=tolerance)
+    assert figures["startup_us"] == pytest.approx(STARTUP_STEP_US * math.ceil(entry / STARTUP_STEP_US), abs=1e-9)
+    return entry
+
+
 def startup_output(values, bias=1.0):
     gain = values["gmo"] * bias * RLOAD
     return (gain * 0.5 + MID) / (1 + gain)
@@ -279,7 +289,8 @@ def test_startup_live_bias(tmp_path):
     result, values = run(tmp_path, "startup", STARTUP)
     figures = clean(result)
     assert expected_startup(values) == pytest.approx(-2 + 3 * math.log(10), abs=1e-3)
-    assert figures["startup_us"] == pytest.approx(expected_startup(values), abs=STARTUP_US)
+    assert_startup(figures, expected_startup(values))
+    assert figures["startup_us"] == pytest.approx(4.95, abs=1e-9)
     assert figures["startup_us"] < limit("startup.startup_us")
     assert figures["iq_live_ua"] == pytest.approx((values["iq"] + values["ileak"]) * 1e6, rel=1e-6)
     assert figures["out_final_v"] == pytest.approx(startup_output(values), abs=1e-6)
@@ -292,13 +303,13 @@ def test_startup_output_sets_the_time(tmp_path):
     figures = clean(result)
     current_only = bias_reaches(values, 1 - 0.1 * (values["iq"] + values["ileak"]) / values["iq"])
     assert expected_startup(values) - current_only > 2
-    assert figures["startup_us"] == pytest.approx(expected_startup(values), abs=0.1)
+    assert_startup(figures, expected_startup(values), tolerance=0.1)
 
 
 def test_startup_slow_live_bias_reads_past_the_limit(tmp_path):
     result, values = run(tmp_path, "startup", STARTUP, taubias="15u")
     figures = clean(result)
-    assert figures["startup_us"] == pytest.approx(expected_startup(values), abs=STARTUP_US)
+    assert_startup(figures, expected_startup(values))
     assert figures["startup_us"] > limit("startup.startup_us") + 10
 
 
@@ -308,7 +319,26 @@ def test_startup_counts_the_last_entry(tmp_path):
     figures = clean(result)
     live = values["iq"] + values["ileak"]
     leaves = math.sqrt(math.log(values["glitch"] / (0.1 * live)))
-    assert figures["startup_us"] == pytest.approx((values["glitchat"] - RAMP) * 1e6 + leaves, abs=STARTUP_US)
+    assert_startup(figures, (values["glitchat"] - RAMP) * 1e6 + leaves)
+
+
+def test_startup_a_fraction_of_a_step_after_the_ramp_reads_one_step(tmp_path):
+    # The bias starts 8 us into the ramp and the current is within 10% 26 ns after it ends
+    result, values = run(tmp_path, "startup", STARTUP, taubias="0.88u")
+    figures = clean(result)
+    assert expected_startup(values) == pytest.approx(0.026, abs=1e-3)
+    entry = assert_startup(figures, expected_startup(values))
+    assert 0 < entry < STARTUP_STEP_US
+    assert figures["startup_us"] == 0.05
+
+
+def test_startup_just_past_a_step_reads_two_steps(tmp_path):
+    result, values = run(tmp_path, "startup", STARTUP, taubias="0.8925u")
+    figures = clean(result)
+    assert expected_startup(values) == pytest.approx(0.055, abs=1e-3)
+    entry = assert_startup(figures, expected_startup(values))
+    assert STARTUP_STEP_US < entry < 2 * STARTUP_STEP_US
+    assert figures["startup_us"] == 0.1
 
 
 def test_startup_reads_zero_when_settled_within_the_ramp(tmp_path):

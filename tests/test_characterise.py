@@ -7,13 +7,16 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
+from jurna.characterise import run
 from jurna.characterise.grid import GridError, Instance, load_grid
+from jurna.characterise.raw import RawError
 from jurna.characterise.run import RunError, corner_tables
 from jurna.characterise.tables import TableError, read_table, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/r2r_opamp.toml"
 ONE = [Instance("x0", "nfet_01v8_lvt", 1.0, 0.2, 0.6, 2.0)]
+WIDE = [Instance("xw0", "nfet_01v8_lvt", 1.0, 0.2, None, 2.0)]
 
 
 def spec_with(tmp_path, old, new):
@@ -179,3 +182,45 @@ def test_second_circuit_repeats_the_table_at_its_point(tmp_path):
     assert len(rows) == len(wide) > 100
     for column in ("id", "gm", "gds", "cgg", "sid", "fco"):
         assert wide[column].to_numpy() == pytest.approx(rows[column].to_numpy(), rel=1e-9, nan_ok=True)
+
+
+# RAW FILES OF A CORNER RUN
+
+def test_good_corner_leaves_no_raw_file(tmp_path):
+    grid = load_grid(SPEC)
+    paths = corner_tables(grid, "tt", tmp_path / "tables", tmp_path / "runs/tt", ONE, WIDE)
+    assert [path.is_file() for path in paths] == [True, True]
+    left = sorted(path.name for path in (tmp_path / "runs/tt").iterdir())
+    assert left == [".spiceinit", "deck.sp", "run.log", "seconds", "width.sp"]
+
+
+@pytest.mark.parametrize("fault, error, message, table_written", [
+    ("dc_27_0.raw", RawError, "dc_27_0.raw is cut short", False),
+    ("noise_width.raw", RawError, "noise_width.raw is cut short", True),
+    ("missing curve", TableError, "curves where", False),
+])
+def test_failed_corner_keeps_its_raw_files(tmp_path, monkeypatch, fault, error, message, table_written):
+    """A failure in the table, or in the width table after the main table is
+    written, leaves every raw file of the run in place."""
+    written = []
+    simulate, check = run.simulate_corner, run.check_frame
+
+    def simulate_and_cut(grid, process, run_folder, instances, wide=()):
+        simulate(grid, process, run_folder, instances, wide)
+        written.extend(sorted(path.name for path in Path(run_folder).glob("*.raw")))
+        if fault.endswith(".raw"):
+            path = Path(run_folder) / fault
+            path.write_bytes(path.read_bytes()[:-100])
+
+    monkeypatch.setattr(run, "simulate_corner", simulate_and_cut)
+    if fault == "missing curve":
+        monkeypatch.setattr(run, "check_frame", lambda frame, instances, curves: check(frame, instances, curves + 1))
+    grid = load_grid(SPEC)
+    with pytest.raises(error, match=message):
+        corner_tables(grid, "tt", tmp_path / "tables", tmp_path / "runs/tt", ONE, WIDE)
+
+    # Table passes, the passives and the width check's two files
+    assert len(written) == 2 * len(grid.temperatures) * len(grid.vds) + len(grid.temperatures) + 3
+    assert sorted(path.name for path in (tmp_path / "runs/tt").glob("*.raw")) == written
+    assert (tmp_path / "tables/tt.parquet").exists() == table_written
+    assert not (tmp_path / "tables/width/tt.parquet").exists()

@@ -95,7 +95,11 @@ def corner_tables(grid, process, out_folder, run_folder, instances=None, wide=No
     the width check, which run in the same process, to
     out_folder/width/PROCESS.parquet. By default the whole grid and every
     wide device run; given a list of instances, those run with the wide
-    devices of wide, if any. Returns the paths written."""
+    devices of wide, if any. Returns the paths written.
+
+    Once both tables are written the raw files go, because they take
+    about 670 MB a corner. The decks, log and run time stay. A corner that
+    fails keeps its whole run folder."""
     if instances is None:
         instances, wide = grid.instances(), grid.width_instances()
     wide = wide or []
@@ -103,7 +107,13 @@ def corner_tables(grid, process, out_folder, run_folder, instances=None, wide=No
     paths = [build_table(grid, process, out_folder, run_folder, instances)]
     if wide:
         paths.append(build_width_table(grid, process, Path(out_folder) / "width", run_folder, wide))
+    remove_raw(run_folder)
     return paths
+
+
+def remove_raw(run_folder):
+    for path in Path(run_folder).glob("*.raw"):
+        path.unlink()
 
 
 def simulate_corner(grid, process, run_folder, instances, wide=()):
