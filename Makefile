@@ -13,14 +13,15 @@ CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.
 # share the cores at once
 TABLE_JOBS ?= 5
 
-.PHONY: all tables tables-corners widthcheck netlist sizer bench-tables crosscheck layout layout-check signoff \
-	check-prediction check-prediction-tt step report crossings mc test clean
+.PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout layout-check signoff \
+	noise-shares check-prediction check-prediction-tt step report crossings mc test clean
 
-all: tables widthcheck netlist layout
+all: tables widthcheck lengthcheck netlist layout
 
 tables:
 	$(MAKE) -j$(TABLE_JOBS) tables-corners
 	$(MAKE) build/tables/passives.parquet build/reports/characterisation.md
+	du -h $(TABLES) $(WIDTH_TABLES) build/tables/passives.parquet && du -sh build/tables
 
 tables-corners: $(TABLES)
 
@@ -38,6 +39,11 @@ build/reports/characterisation.md: $(TABLES) build/tables/passives.parquet jurna
 widthcheck: $(TABLES) $(WIDTH_TABLES)
 	$(PYTHON) -m jurna.characterise.widthcheck --spec $(SPEC) --tables build/tables \
 		--pending signoff/pending --out build/reports/width_check.md
+
+# Fails when a device misses between tabled lengths and is not a listed study row of signoff/pending
+lengthcheck: build/tables/tt.parquet
+	$(PYTHON) -m jurna.characterise.lengthcheck --spec $(SPEC) --tables build/tables \
+		--pending signoff/pending --out build/reports/length_check.md
 
 # The sizer writes build/netlist/r2r_opamp.spice and build/sizing.json only when
 # it predicts every row met, and stops otherwise
@@ -71,19 +77,26 @@ signoff:
 	signoff run signoff/r2r_opamp.toml
 
 # PREDICTION CHECK AND REPORT
-# The full check reads the figures of the last signoff run. The tt form
+# The check predicts the design of sizing.json again from the tables. The
+# full check reads the figures of the last signoff run. The tt form
 # simulates the schematic first, for a planted fault's copy, which has no
-# signoff run of its own.
+# signoff run of its own. Both compare each device's share of the input
+# noise with the noise_shares bench at tt on the schematic.
 SIM = signoff sim signoff/r2r_opamp.toml
 SIM_DIR = build/signoff/r2r_opamp.sim
-PREDICTION = $(PYTHON) -m jurna.check --sizing build/sizing.json --pending signoff/pending
+SHARES = $(SIM_DIR).noise_shares/spec/noise_shares/tt
+PREDICTION = $(PYTHON) -m jurna.check --sizing build/sizing.json --tables build/tables \
+	--limits signoff/r2r_opamp.limits.toml --shares $(SHARES) --pending signoff/pending
 STEP_CORNERS = tt ss_hot ff_cold
 
-check-prediction:
+noise-shares:
+	mkdir -p build/reports
+	$(SIM) noise_shares --corner tt --schematic > build/reports/sim_noise_shares_tt.txt
+
+check-prediction: noise-shares
 	$(PREDICTION) --report build/signoff/r2r_opamp/report.json --out build/reports/prediction_check.md
 
-check-prediction-tt:
-	mkdir -p build/reports
+check-prediction-tt: noise-shares
 	$(SIM) cmsweep --corner tt --schematic > build/reports/sim_cmsweep_tt.txt
 	$(SIM) noise --corner tt --schematic > build/reports/sim_noise_tt.txt
 	$(PREDICTION) --values $(SIM_DIR).cmsweep/spec/values.csv $(SIM_DIR).noise/spec/values.csv --corners tt
@@ -124,6 +137,7 @@ mc:
 test:
 	$(TIMED) tables $(MAKE) tables
 	$(TIMED) widthcheck $(MAKE) widthcheck
+	$(TIMED) lengthcheck $(MAKE) lengthcheck
 	$(TIMED) netlist $(MAKE) netlist
 	$(TIMED) layout $(MAKE) layout
 	$(TIMED) pytest $(PYTHON) -m pytest -q tests

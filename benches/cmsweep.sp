@@ -7,9 +7,12 @@ xdut vdd 0 inp inn out r2r_opamp
 rl out mid {rload}
 cl out mid {cload}
 
-* Feedback path. vhold is set to (cm - vdd/2) at each step, so the output stays at
-* mid-supply while both inputs follow the common mode.
-vhold fb out {-vdd/2}
+* Feedback path. vhold is set to (cm - held) at each step, so the output stays at
+* held while both inputs follow the common mode. held is mid-supply unless the
+* deck's parameter out_frac moves it.
+.param out_frac=0.5
+vheld held 0 {out_frac * vdd}
+vhold fb out {-out_frac * vdd}
 
 * TIAN PROBE
 vprobe inn fb 0 ac 0
@@ -21,6 +24,7 @@ vstep step 0 {cm_step}
 
 .control
 let supply = @vsup[dc]
+let held = @vheld[dc]
 let steps = floor(supply / @vstep[dc] + 0.5)
 let cm_list = vector(steps + 1) * supply / steps
 let gain_list = vector(steps + 1) * 0
@@ -37,13 +41,13 @@ save inn out vprobe#branch
 * SWEEP
 while index <= steps
   let cm_now = cm_list[index]
-  let offset_now = cm_now - supply / 2
+  let offset_now = cm_now - held
   alter vinp = $&cm_now
   alter vhold = $&offset_now
 
   * held output
   op
-  let hold_now = abs(v(out) - supply / 2) * 1e3
+  let hold_now = abs(v(out) - held) * 1e3
   if hold_now > hold_mv
     let hold_mv = hold_now
   end

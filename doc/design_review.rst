@@ -28,12 +28,12 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
      - passes in ``make test``. ``make report`` runs after ``signoff run`` in ``make test`` and reads its report. The ``[[rebuilt]]`` LEF is not built yet
    * - O5
      - W-for-L fault crashed the sizer
-     - ``[[fault]]`` fco_width_for_length: the patch looks fco up at the finger width (2 um) at the same gm/ID, then ``make sizer check-prediction-tt``
-     - the build completes, but the fault is not caught, listed as ``r2r_opamp:faults:fco_width_for_length``. Both pairs are drawn at L = 2 um, the finger width, so their fco does not move. Only MP4 (L = 1 um) and MN4 (L = 4 um) move, and the 1 kHz prediction at tt rises by 0.43 dB, from 88.7 to 93.2 nV/rtHz, onto the simulated 93.2
+     - ``[[fault]]`` fco_width_for_length: the patch looks fco up at the finger width (2 um) at the same gm/ID in the operating point that feeds the noise model, and ``make check-prediction-tt`` predicts the built design again with it, beside the noise_shares bench at tt
+     - caught in ``signoff run``. The build is not redone, so the netlist stays the one that passed. The total at 1 kHz moves onto the simulated 93.21 nV/rtHz and passes, but the shares miss: MP3 and MP4 (L = 1 um) by -7.46 dB and MN3 and MN4 (L = 4 um) by +4.55 dB (``doc/prediction_check.md``)
    * - L1
      - Planted faults stopped the build
      - ``[[fault]]`` pair_finger_moved and guard_ring_segment in ``signoff run``, each with ``build = "make layout"``
-     - both caught in ``signoff run``. Each patch was also applied once to a clone and built: only the layout check turned (pair_finger_moved: centroid offsets of -580 nm in ``pair_n`` and -51.2 nm in ``pair_p``; guard_ring_segment: both rings open), while drc, lvs and pex still passed. Of the sizer's faults, ``signoff run`` catches tail_quarter (row gbw on the schematic) and startup_removed (row startup on the schematic). tables_swapped stops the sizer, which predicts noise_100k of 61.1 nV/rtHz at ss_hot against 45 and writes no netlist, so it is listed as not caught (``r2r_opamp:faults:tables_swapped``), as is fco_width_for_length (O5)
+     - both caught in ``signoff run``. Each patch was also applied once to a clone and built: only the layout check turned (pair_finger_moved: centroid offsets of -580 nm in ``pair_n`` and -51.2 nm in ``pair_p``; guard_ring_segment: both rings open), while drc, lvs and pex still passed. Of the sizer's faults, ``signoff run`` catches tail_quarter (row gbw on the schematic) and startup_removed (row startup on the schematic). tables_swapped now patches the table selection of the prediction (``jurna.sizer.devices.table_device``) and has no build step, so the prediction check re-predicts the design as built with NMOS tables for PMOS devices and fails at tt: GBW +50.1%, noise +7.88 dB at 1 kHz, and 8 of 12 shares past 2 dB. fco_width_for_length is caught as in O5
    * - L2
      - PMOS gm/ID peak below 20 S/A at 125 C
      - ``tests/test_sizer.py::test_pfet_lvt_pair_at_125_c_is_looked_up_by_current`` at ss_hot and ff_hot, besides the table tests
@@ -49,7 +49,7 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - L5
      - No bench proved start-up
      - the startup row at nine corners in ``signoff run`` (``benches/startup.sp``), the ``[[fault]]`` startup_removed, and the bench's own cases in ``tests/test_benches_more.py`` (``test_startup_live_bias``, ``test_startup_fails_with_a_dead_bias``, ``test_startup_slow_live_bias_reads_past_the_limit``)
-     - the first run found the bias dead at tt and ss_cold, because the pull-up MS2 had its gate on vbp, which sits at VDD while the core is dead. With a pull-up stack whose gates are at VSS the block starts within the ramp at all nine corners (startup_us = 0, settled 8.9 to 10 us after the ramp began). Without MS1 (the startup_removed fault) the row fails on the schematic: seven corners read the whole 100 us window, while at ff_hot and fs_hot the bias still starts from leakage, 10.5 and 4.2 us after the ramp
+     - the first run found the bias dead at tt and ss_cold, because the pull-up MS2 had its gate on vbp, which sits at VDD while the core is dead. With a pull-up stack whose gates are at VSS the block starts within the ramp at eight corners (startup_us = 0) and 0.19 ns after it at ss_cold, which the bench rounds up to one 50 ns step of its transient (startup_us = 0.05), on the netlist without MCVSW. Unrounded, that figure would have been refused by signoff as one that lacks its unit's prefix. Without MS1 (the startup_removed fault) the row fails on the schematic: seven corners read the whole 100 us window, while at ff_hot and fs_hot the bias still starts from leakage, 10.5 and 4.2 us after the ramp
    * - B1
      - Pairs and class-AB stacks do not fit 1.5 V at ss_cold
      - The sizer's stack budget at every corner in ``build/reports/sizing.md``, with 50 mV spare required. cmsweep at ss_cold as the first simulation of a new netlist

@@ -187,7 +187,7 @@ def assert_cmsweep(figures, expected):
 # BENCH DECKS
 
 SUPPLY_CARD = ["vsup", "vdd", "0", "{vdd}"]
-OWN_PARAMETERS = {"cmsweep": {"cm_step"}}   # a deck's own settings, never one that signoff supplies
+OWN_PARAMETERS = {"cmsweep": {"cm_step", "out_frac"}, "noise_shares": {"cm"}}   # a deck's own settings, never one that signoff supplies
 
 
 def plain_deck_control(bench, supply=SUPPLY_CARD):
@@ -359,6 +359,17 @@ def test_output_is_held_at_mid_supply(tmp_path, bench):
     model, _ = standin(tmp_path)
     figures = clean(run_bench(tmp_path, bench, model))
     assert 0 <= figures["hold_mv"] < 1e-3
+
+
+def test_cmsweep_holds_the_output_where_out_frac_puts_it(tmp_path):
+    """hold_mv is measured from the held level, so it stays small only if the
+    output follows out_frac. Mid-supply would read 450 mV from 1.2 V. The
+    stand-in's finite gain leaves a few tens of microvolts at 1.2 V."""
+    model, _ = standin(tmp_path)
+    deck = bench_deck("cmsweep", model)
+    assert deck.count(".param out_frac=0.5\n") == 1
+    figures = clean(ngspice(tmp_path / "held", "cmsweep", deck.replace(".param out_frac=0.5", ".param out_frac=0.8")))
+    assert 0 <= figures["hold_mv"] < 1.0
 
 
 # RESONANCE PAST THE CROSSING

@@ -141,12 +141,26 @@ def test_one_noise_share_against_a_hand_calculation(sized):
     point = figure["points"]["MN4"]
     gm_in = figure["gm_in"]
     kelvin = 27 + KELVIN
-    # Two sinks, each 4 k T gamma gm (1 + (fco / f)^ef), over gm_in squared
+    # One sink, 4 k T gamma gm (1 + (fco / f)^ef), over gm_in squared, and its twin MN3 the same
     thermal = 4 * BOLTZMANN * kelvin * point["gamma"] * point["gm"]
-    by_hand = 2 * thermal * (1 + (point["fco"] / 1e5) ** point["ef"]) / gm_in ** 2
+    by_hand = thermal * (1 + (point["fco"] / 1e5) ** point["ef"]) / gm_in ** 2
     assert figure["noise"]["shares"]["MN4"][1e5]["ef_form"] == pytest.approx(by_hand, rel=0.01)
-    letter = 2 * thermal * (1 + point["fco"] / 1e5) / gm_in ** 2
+    assert figure["noise"]["shares"]["MN3"][1e5]["ef_form"] == pytest.approx(by_hand, rel=0.01)
+    letter = thermal * (1 + point["fco"] / 1e5) / gm_in ** 2
     assert figure["noise"]["shares"]["MN4"][1e5]["letter_form"] == pytest.approx(letter, rel=0.01)
+
+
+def test_the_switch_splits_the_tail_at_its_handover(sized):
+    _, results, _, _ = sized
+    model = results["tt"]["model"]
+    p_current, n_current, common = model.state(model.handover)
+    assert p_current == pytest.approx(model.tail / 4, rel=1e-3)
+    assert n_current == pytest.approx(model.tail / 4, rel=1e-3)
+    assert common == model.handover
+    # Below the hand-over the P pair carries more, above it the N pair
+    below, above = model.state(model.handover - 0.1), model.state(model.handover + 0.1)
+    assert below[0] > below[1] and above[1] > above[0]
+    assert below[0] + below[1] == pytest.approx(model.tail / 2, rel=1e-9)
 
 
 # FINDINGS O1 AND B2, SECOND REVIEW CASE 3: IQ OVER BOTH SWITCH STATES
@@ -225,6 +239,16 @@ def test_pfet_lvt_pair_at_125_c_is_looked_up_by_current(sized, corner):
     _, results, _, _ = sized
     pair = results[corner]["model"].stage("p_only")["MP1"]
     assert 5.0 < pair["gm_id"] < 20.0
+
+
+def test_every_device_is_drawn_at_a_tabled_length(sized):
+    """Between tabled lengths the prediction lookup misses by up to 40%
+    (build/reports/length_check.md), so the sizer keeps to the table's own."""
+    design, _, _, tables = sized
+    for device in design.devices.values():
+        tabled = tables["tt"].axes(device.model)["l_um"]
+        assert any(math.isclose(device.l_um, length, abs_tol=1e-9) for length in tabled), \
+            f"{device.name} ({device.model}) is drawn at L = {device.l_um:g} um, not one of {tabled}"
 
 
 # THE PREDICTION LOOKUP NEAR SATURATION

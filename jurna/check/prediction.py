@@ -10,6 +10,10 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..sizer.corners import SpecError, load_limits
+from .repredict import PredictionError, repredict
+from .shares import SHARE_FLOOR, SharesError, check_sum, pairs, read_simulated
+
 # values.csv row -> sizing.json key and unit
 FIGURES = {
     "gbw": ("gbw_mhz", "MHz"),
@@ -26,10 +30,15 @@ KINDS = {
 }
 VERDICTS = {"PASS", "OPEN", "PARTIAL", "FAIL"}   # those that signoff writes into report.json
 PENDING_KEY = re.compile(r"study:(.+)_prediction_(.+)")
+SHARE_FIGURE = re.compile(r"share_(1k|100k)_(.+)")
+SHARE_CORNER = "tt"
+EXTRACTED_ROW = "check:prediction_extracted"
 RESOLUTION = 1e-6                    # errors are compared at this resolution, in % or dB
 AGREEMENT = 1e-9                     # relative, between report.json and values.csv
 FAILURES = {
     "unlisted": ("unlisted miss", "unlisted misses"),
+    "alone": ("device in one list only", "devices in one list only"),
+    "extracted": ("schematic check without its pending row", "schematic checks without their pending row"),
     "met": ("met listed row", "met listed rows"),
     "unknown": ("unknown listed row", "unknown listed rows"),
 }
@@ -132,32 +141,23 @@ def load_bars(spec_path):
 
 
 def read_sizing(path):
-    """The run that wrote sizing.json and its predictions by corner."""
+    """The run that wrote sizing.json and the design that it holds."""
     data = read_json(path, "sizing")
     run = data.get("run")
     if not isinstance(run, dict) or not isinstance(run.get("run"), str):
         raise CheckError(f"the sizing {path} names no run")
-    predictions = data.get("predictions")
-    if not isinstance(predictions, dict) or not predictions:
-        raise CheckError(f"the sizing {path} holds no predictions")
-    return run["run"], predictions
+    return run["run"], data
 
 
-def predicted(predictions, corners, path):
+def predicted(prediction, corners):
     """{(figure, corner): value} at every required corner."""
-    missing = [corner for corner in corners if not isinstance(predictions.get(corner), dict)]
-    if missing:
-        raise CheckError(f"the sizing {path} lacks a prediction at {', '.join(missing)}")
     found = {}
     for corner in corners:
         for figure, (key, _) in FIGURES.items():
-            if key not in predictions[corner]:
-                raise CheckError(f"the sizing {path} lacks {key} at {corner}")
-            value = predictions[corner][key]
-            what = f"the prediction {key} at {corner} in {path}"
-            if isinstance(value, str):
-                raise CheckError(f"{what} is garbled: {value!r} is text, not a number")
-            found[figure, corner] = number(value, what)
+            if (figure, corner) not in prediction.figures:
+                raise CheckError(f"the prediction lacks {key} at {corner}")
+            found[figure, corner] = number(prediction.figures[figure, corner],
+                                           f"the prediction {key} at {corner}")
     return found
 
 
@@ -286,15 +286,34 @@ def compare(predictions, values, corners, bars):
     return comparisons
 
 
+def compare_shares(prediction, simulated, bars):
+    """Each device's share of the input noise against the simulation's, in
+    dB, and the devices that carry SHARE_FLOOR in one list and are missing
+    from the other."""
+    compared, alone = pairs(prediction.shares, prediction.totals, simulated)
+    comparisons = []
+    for label, device, model, measured in compared:
+        error = 20.0 * math.log10(model / measured) if model > 0 and measured > 0 else math.inf
+        comparisons.append(Comparison(SHARE_CORNER, f"share_{label}_{device}", model, measured, "nV/rtHz", error,
+                                      within(error, bars.noise_db)))
+    return comparisons, alone
+
+
+def family(figure):
+    """Shares are ranked together, apart from the three whole figures."""
+    return "share" if SHARE_FIGURE.fullmatch(figure) else figure
+
+
 def worst(comparisons, figure):
     """The comparison of largest error magnitude; the first on a tie."""
-    members = [comparison for comparison in comparisons if comparison.figure == figure]
+    members = [comparison for comparison in comparisons if family(comparison.figure) == figure]
     return max(members, key=lambda comparison: abs(comparison.error)) if members else None
 
 
 # PENDING ROWS
 
 def listed_keys(pending_path):
+    """Every key of the pending list."""
     path = Path(pending_path)
     if not path.is_file():
         raise CheckError(f"the pending list {path} is missing")
@@ -307,15 +326,24 @@ def listed_keys(pending_path):
         words = line.split()
         if words and not words[0].startswith("#"):
             keys.add(words[0])
-    return {key for key in keys if PENDING_KEY.fullmatch(key)}
+    return keys
 
 
-def gate(comparisons, pending_path, corners_known):
+def known_row(figure, corner, corners_known):
+    if SHARE_FIGURE.fullmatch(figure):
+        return corner == SHARE_CORNER
+    return figure in FIGURES and corner in corners_known
+
+
+def gate(comparisons, pending_path, corners_known, kind="schematic", alone=()):
     """Lines for the log and whether the check holds: every miss must be a
-    listed study row, and a listed row that is now met must go."""
-    listed = listed_keys(pending_path) if pending_path else set()
+    listed study row, and a listed row that is now met must go. While the
+    figures are schematic ones, the pending list must say so."""
+    keys = listed_keys(pending_path) if pending_path else set()
+    listed = {key for key in keys if PENDING_KEY.fullmatch(key)}
     compared = {comparison.key: comparison for comparison in comparisons}
     lines, failures = [], dict.fromkeys(FAILURES, 0)
+    where = f"is not a row of {pending_path}" if pending_path else "no pending list was given"
     for comparison in comparisons:
         if comparison.passed:
             comparison.result = "pass"
@@ -325,19 +353,42 @@ def gate(comparisons, pending_path, corners_known):
         else:
             comparison.result = "MISS"
             failures["unlisted"] += 1
-            where = f"is not a row of {pending_path}" if pending_path else "no pending list was given"
             lines.append(f"MISS NOT LISTED: {comparison.key} misses and {where}")
+    lone_keys = set()
+    for label, device, holder, fraction in alone:
+        other = "prediction" if holder == "simulation" else "simulation"
+        key = pending_key(f"share_{label}_{device}", SHARE_CORNER)
+        lone_keys.add(key)
+        text = (f"{device} carries {100 * fraction:.1f}% of the {holder}'s noise power at {label}, "
+                f"and the {other} has no share for it")
+        if key in listed:
+            lines.append(f"listed miss: {key}: {text}")
+        else:
+            failures["alone"] += 1
+            lines.append(f"ONE LIST ONLY: {text}; {key} {where}")
     for key in sorted(listed):
         figure, corner = PENDING_KEY.fullmatch(key).groups()
-        if figure not in FIGURES or corner not in corners_known:
+        if key in lone_keys:
+            continue
+        if not known_row(figure, corner, corners_known):
             failures["unknown"] += 1
             lines.append(f"UNKNOWN ROW: {key} names no figure and corner of the check")
+        elif key not in compared and SHARE_FIGURE.fullmatch(figure):
+            failures["met"] += 1
+            lines.append(f"MET: {key} is listed but the device carries under {100 * SHARE_FLOOR:g}% of the noise "
+                         "power in both lists; remove the row")
         elif key not in compared:
             lines.append(f"listed, not compared in this run: {key}")
         elif compared[key].passed:
             failures["met"] += 1
             compared[key].result = "met, remove the row"
             lines.append(f"MET: {key} is listed but the figure now agrees; remove the row")
+    if kind == "schematic" and EXTRACTED_ROW not in keys:
+        failures["extracted"] += 1
+        lines.append(f"NOT LISTED: the figures are schematic figures, so {EXTRACTED_ROW} must stand in the pending list")
+    elif kind == "layout" and EXTRACTED_ROW in keys:
+        failures["met"] += 1
+        lines.append(f"MET: {EXTRACTED_ROW} is listed but the figures are extracted ones; remove the row")
     return lines, {reason: count for reason, count in failures.items() if count}
 
 
@@ -362,6 +413,12 @@ def summary_lines(comparisons, bars):
         bar = f"{bars.gbw_pct:g}%" if figure == "gbw" else f"{bars.noise_db:g} dB"
         lines.append(f"worst {figure}: {chosen.shown_error()} at {chosen.corner}, "
                      f"{missed} of {len(members)} corners past {bar}")
+    chosen = worst(comparisons, "share")
+    if chosen is not None:
+        members = [comparison for comparison in comparisons if family(comparison.figure) == "share"]
+        missed = sum(not comparison.passed for comparison in members)
+        lines.append(f"worst share: {chosen.shown_error()} for {chosen.figure} at {chosen.corner}, "
+                     f"{missed} of {len(members)} shares past {bars.noise_db:g} dB")
     return lines
 
 
@@ -387,8 +444,11 @@ def markdown_report(heading, comparisons, bars, gate_lines, verdict):
 
 def run(args):
     bars = load_bars(args.spec)
-    run_name, predictions = read_sizing(args.sizing)
-    corners_known = list(predictions)
+    run_name, sizing = read_sizing(args.sizing)
+    try:
+        corners_known = [corner.name for corner in load_limits(args.limits).corners]
+    except SpecError as error:
+        raise CheckError(str(error)) from None
     if args.report:
         corners = corners_known
         verdict, report_figures, inputs = read_report(args.report)
@@ -398,28 +458,45 @@ def run(args):
         corners = list(dict.fromkeys(name for entry in args.corners for name in entry.split(",") if name))
         if not corners:
             raise CheckError("--corners names no corner")
+        unknown = [name for name in corners if name not in corners_known]
+        if unknown:
+            raise CheckError(f"{', '.join(unknown)} is no corner of {args.limits}")
         value_paths = [Path(path) for path in args.values]
-    models = predicted(predictions, corners, args.sizing)
     values = read_values(value_paths, corners_known)
     chosen = simulated(values, corners)
     if args.report:
         agree_with_report(values, report_figures, args.report)
+    try:
+        shares = read_simulated(args.shares)
+        check_sum(shares)
+    except SharesError as error:
+        raise CheckError(str(error)) from None
+    try:
+        prediction = repredict(sizing, args.tables, args.limits, corners, shares.common_mode, SHARE_CORNER)
+    except PredictionError as error:
+        raise CheckError(str(error)) from None
+    models = predicted(prediction, corners)
 
     kind = next(iter(chosen.values())).kind
     heading = [KINDS[kind],
-               f"predictions: {args.sizing} (run {run_name})"]
+               f"predictions: the design of {args.sizing} (run {run_name}), predicted again from {args.tables}"]
     if args.report:
         heading.append(f"report: {args.report} (verdict {verdict})")
     heading += [f"simulated: {path}" for path in value_paths]
+    heading.append(f"noise shares: {args.shares} at {SHARE_CORNER}, a common mode of {shares.common_mode:g} V, "
+                   "on the schematic")
     if args.report:
         heading.append(f"netlist: {args.netlist}, written by the sizing run and simulated in the report's run")
     else:
         heading.append("netlist: not tied to the sizing run, as signoff sim writes no report")
     heading.append(f"bars: GBW within {bars.gbw_pct:g}% and noise within {bars.noise_db:g} dB, "
-                   f"from {args.spec}")
+                   f"from {args.spec}; shares compared where a device carries {100 * SHARE_FLOOR:g}% of the "
+                   "noise power in either list")
 
     comparisons = compare(models, chosen, corners, bars)
-    gate_lines, failures = gate(comparisons, args.pending, corners_known)
+    share_comparisons, alone = compare_shares(prediction, shares, bars)
+    comparisons += share_comparisons
+    gate_lines, failures = gate(comparisons, args.pending, corners_known, kind, alone)
     return heading, comparisons, bars, gate_lines, failures
 
 
@@ -429,6 +506,10 @@ def main(argv=None):
     parser.add_argument("--sizing", default="build/sizing.json")
     parser.add_argument("--netlist", default="build/netlist/r2r_opamp.spice",
                         help="the sizer's netlist, which the report must name among its inputs")
+    parser.add_argument("--tables", default="build/tables", help="the corner tables that the design is predicted from")
+    parser.add_argument("--limits", default="signoff/r2r_opamp.limits.toml", help="the corners")
+    parser.add_argument("--shares", required=True,
+                        help="the run folder of the noise_shares bench at tt (its run.log and post.log)")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--report", help="report.json of signoff run; values.csv is read beside it")
     source.add_argument("--values", nargs="+", help="values.csv files of signoff sim")

@@ -35,7 +35,7 @@ STACK_SPARE = 0.05                   # volts that every stack must leave at ever
 STARTUP_L = 8.0
 STARTUP_STACK = 6                    # series pull-up devices, about 1 uA at 1.5 V
 DECOUPLING_L = 8.0                   # MOS capacitors on the biases, about 0.13 pF a finger
-DECOUPLING_FINGERS = {"vbnc": 60, "vbpc": 60, "vsw": 40, "vbabp": 40, "vbabn": 40}
+DECOUPLING_FINGERS = {"vbnc": 60, "vbpc": 60, "vbabp": 40, "vbabn": 40}
 
 
 @dataclass
@@ -45,6 +45,8 @@ class Design:
     capacitor: dict = field(default_factory=dict)
     capacitors: list = field(default_factory=list)
     units: dict = field(default_factory=dict)        # device -> bias units it carries at tt
+    diodes: dict = field(default_factory=dict)       # bias net -> its diode stack
+    feeders: dict = field(default_factory=dict)      # bias net -> the mirror that feeds it
 
     def add(self, device, units=None):
         if device.name in self.devices:
@@ -56,6 +58,65 @@ class Design:
 
     def __getitem__(self, name):
         return self.devices[name]
+
+
+# SIZING.JSON
+DEVICE_FIELDS = ("model", "drain", "gate", "source", "body", "l_um", "fingers", "role")
+
+
+def design_data(design):
+    """The sizes and currents of a design as sizing.json holds them."""
+    return {
+        "devices": {name: {"model": device.model, "w_um": device.w_um,
+                           **{field: getattr(device, field) for field in DEVICE_FIELDS if field != "model"}}
+                    for name, device in design.devices.items()},
+        "units": dict(design.units),
+        "diodes": dict(design.diodes),
+        "feeders": dict(design.feeders),
+        "resistor": dict(design.resistor),
+        "capacitor": dict(design.capacitor),
+        "capacitors": [dict(capacitor) for capacitor in design.capacitors],
+    }
+
+
+def design_from_data(data, source="sizing.json"):
+    """The design that design_data wrote, for a prediction of the design as
+    built. A missing or garbled entry raises SizingError."""
+    def part(key, kind):
+        value = data.get(key) if isinstance(data, dict) else None
+        if not isinstance(value, kind):
+            raise SizingError(f"{source} holds no {key}")
+        return value
+
+    design = Design()
+    try:
+        for name, entry in part("devices", dict).items():
+            fingers = entry["fingers"]
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                raise SizingError(f"{source}: {name} has {fingers!r} fingers")
+            l_um = float(entry["l_um"])
+            if not (math.isfinite(l_um) and l_um > 0):
+                raise SizingError(f"{source}: {name} has L = {entry['l_um']!r}")
+            design.add(Device(name, str(entry["model"]), str(entry["drain"]), str(entry["gate"]),
+                              str(entry["source"]), str(entry["body"]), l_um, fingers, str(entry["role"])))
+        for name, units in part("units", dict).items():
+            if name not in design.devices or not isinstance(units, (int, float)) or not units > 0:
+                raise SizingError(f"{source}: the bias units {units!r} of {name} name no device or no current")
+            design.units[name] = units
+        design.diodes = {net: list(names) for net, names in part("diodes", dict).items()}
+        design.feeders = dict(part("feeders", dict))
+        design.resistor = dict(part("resistor", dict))
+        design.capacitor = dict(part("capacitor", dict))
+        design.capacitors = [dict(capacitor) for capacitor in part("capacitors", list)]
+    except (KeyError, TypeError, ValueError) as error:
+        if isinstance(error, SizingError):
+            raise
+        raise SizingError(f"{source} is garbled: {type(error).__name__} {error}") from None
+    named = [name for names in design.diodes.values() for name in names] + list(design.feeders.values())
+    unknown = [name for name in named if name not in design.devices]
+    if unknown:
+        raise SizingError(f"{source}: the bias stacks name {', '.join(unknown)}, which are no devices")
+    return design
 
 
 def _pmos(name, drain, gate, source, body, l_um, fingers, role, model=P_LVT):
@@ -191,12 +252,15 @@ def size(tables, passives, spec, corners):
             design.add(device)
 
     # BIAS DECOUPLING
-    # The biases of the cascodes, the switch and the class-AB control come
-    # from diodes of a few microamperes. Without a capacitor, the large gates
-    # on them let them follow their sources at 20 to 40 MHz, and the
-    # follower rings near 0.5 V. Every bias sits 0.7 V or more above VSS, so
-    # NMOS capacitors to VSS stay inverted at every corner. PMOS ones to VDD
-    # would sit near their threshold at fs_hot and lose most of their value.
+    # The biases of the cascodes and the class-AB control come from diodes
+    # of a few microamperes. Without a capacitor, the large gates on them let
+    # them follow their sources at 20 to 40 MHz, and the follower rings near
+    # 0.5 V. Every bias sits 0.7 V or more above VSS, so NMOS capacitors to
+    # VSS stay inverted at every corner. PMOS ones to VDD would sit near their
+    # threshold at fs_hot and lose most of their value. The switch bias vsw
+    # has none, because no bench needed it: without it every corner still
+    # settles and the phase margin rises by about 1 degree, and only the
+    # overshoot of a 0.5 V step grows, by up to 1.6 points.
     for net, fingers in DECOUPLING_FINGERS.items():
         design.add(_nmos(f"MC{net.upper()}", "VSS", net, "VSS", "VSS", DECOUPLING_L, fingers, f"{net} decoupling"))
 

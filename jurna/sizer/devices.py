@@ -56,20 +56,26 @@ def off_grid(vds, vsb):
     return found
 
 
+def table_device(device):
+    """The device of the tables that a device is looked up in."""
+    return device.model
+
+
 def _predict(table, device, density, vds, vsb, temp):
     """The prediction lookup, with gds taken on a log scale between the
     two tabled VDS values around vds. Near saturation gds falls by a
     factor of several between grid points, and a linear blend of the two
     reads it several times high."""
     vds = clamp_vds(vds)
-    grid = table.axes(device.model)["vds"]
-    point = table.predict(device.model, device.l_um, vds, vsb, temp, density)
+    model = table_device(device)
+    grid = table.axes(model)["vds"]
+    point = table.predict(model, device.l_um, vds, vsb, temp, density)
     below = max((value for value in grid if value <= vds + 1e-9), default=None)
     above = min((value for value in grid if value >= vds - 1e-9), default=None)
     if below is None or above is None or above - below < 1e-9:
         return point
-    low = table.predict(device.model, device.l_um, below, vsb, temp, density)
-    high = table.predict(device.model, device.l_um, above, vsb, temp, density)
+    low = table.predict(model, device.l_um, below, vsb, temp, density)
+    high = table.predict(model, device.l_um, above, vsb, temp, density)
     fraction = (vds - below) / (above - below)
     point["gds_w"] = math.exp((1 - fraction) * math.log(low["gds_w"]) + fraction * math.log(high["gds_w"]))
     point["gm_gds"] = point["gm_w"] / point["gds_w"]

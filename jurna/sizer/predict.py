@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .design import AB_STACK_UNITS, BOTTOM_UNITS, STARTUP_STACK, TAIL_UNITS, diode_drop, switch_margins
+from .design import STARTUP_STACK, diode_drop, switch_margins
 from .devices import SizingError, core_currents, diode_point, operating_point
 
 BOLTZMANN = 1.380649e-23
@@ -12,6 +12,12 @@ CHARGE = 1.602176634e-19
 LOWEST_VDS = 0.1                     # V, the tables' first VDS row
 KELVIN = 273.15
 STATES = ("p_only", "handover", "n_only")     # common modes of 0 V, the switch's hand-over and 1.5 V
+NOISE_FREQUENCIES = (1e3, 1e5)
+
+# Devices whose noise the model refers to the input, each with the device
+# whose operating point it shares
+NOISE_DEVICES = {"MP1": "MP1", "MP2": "MP1", "MN1": "MN1", "MN2": "MN1",
+                 "MP3": "MP3", "MP4": "MP4", "MN3": "MN3", "MN4": "MN4"}
 
 
 # BIAS
@@ -126,17 +132,18 @@ class CornerModel:
         self.startup_current = current_at_vgs(self.table, self.design["MS2A"], vdd, vdd, 0.0,
                                               self.temp) / STARTUP_STACK
         # The PMOS class-AB stack runs on an NMOS sink, the NMOS one on a PMOS source
-        self.stack_p = AB_STACK_UNITS * unit_n
-        self.stack_n = AB_STACK_UNITS * unit_p
+        units = self.design.units
+        self.stack_p = units["MNDS"] * unit_n
+        self.stack_n = units["MPDS"] * unit_p
         # The stack feeders see far more VDS than the core's diodes
         for _ in range(2):
             vbabp = vdd - self.diode("MPD1", self.stack_p, 0.0)["vgs"] - self.diode("MPD2", self.stack_p, 0.0)["vgs"]
             first = self.diode("MND1", self.stack_n, 0.0)["vgs"]
             vbabn = first + self.diode("MND2", self.stack_n, first)["vgs"]
-            self.stack_p = self.mirrored("MNDS", AB_STACK_UNITS * unit_n, vbabp)
-            self.stack_n = self.mirrored("MPDS", AB_STACK_UNITS * unit_p, vdd - vbabn)
-        self.tail = TAIL_UNITS * unit_p
-        self.bottom = BOTTOM_UNITS * unit_n
+            self.stack_p = self.mirrored("MNDS", units["MNDS"] * unit_n, vbabp)
+            self.stack_n = self.mirrored("MPDS", units["MPDS"] * unit_p, vdd - vbabn)
+        self.tail = units["MPT"] * unit_p
+        self.bottom = units["MN4"] * unit_n
         self.handover = self._handover()
 
     def _handover(self):
@@ -147,14 +154,46 @@ class CornerModel:
     # SWITCH STATES
 
     def state(self, name):
-        """Pair currents per device in a switch state."""
+        """Pair currents per device and the input common mode in a switch
+        state, named or given as a common mode in volts."""
         half = self.tail / 2
-        return {"p_only": (half, 0.0), "handover": (half / 2, half / 2), "n_only": (0.0, half)}[name]
+        if not isinstance(name, str):
+            return self._split(float(name))
+        return {"p_only": (half, 0.0, 0.0), "handover": (half / 2, half / 2, self.handover),
+                "n_only": (0.0, half, self.vdd)}[name]
+
+    def _split(self, common):
+        """The switch's share of the tail at a common mode, where the source
+        node that it sets meets the one that the P pair sets."""
+        vdd, tail = self.vdd, self.tail
+
+        def excess(taken):
+            """The switch's source node less the P pair's; the pair's well
+            is at VDD, so its VSB follows the node that it sets."""
+            switch = self.vsw + self.op("MPS", taken, 0.4, 0.0)["vgs"]
+            vsg = self.op("MP1", (tail - taken) / 2, 0.4, 0.6)["vgs"]
+            for _ in range(12):
+                vsg = self.op("MP1", (tail - taken) / 2, 0.4, min(max(vdd - common - vsg, 0.0), 1.2))["vgs"]
+            return switch - common - vsg
+
+        low, high = 1e-3 * tail, (1 - 1e-3) * tail
+        if excess(low) > 0:
+            return (tail - low) / 2, low / 2, common
+        if excess(high) < 0:
+            return (tail - high) / 2, high / 2, common
+        for _ in range(40):
+            middle = (low + high) / 2
+            if excess(middle) > 0:
+                high = middle
+            else:
+                low = middle
+        taken = (low + high) / 2
+        return (tail - taken) / 2, taken / 2, common
 
     def stage(self, state):
         """Every operating point of the signal path in one switch state."""
         vdd = self.vdd
-        p_current, n_current = self.state(state)
+        p_current, n_current, common = self.state(state)
         cascode = self.bottom - p_current
         top = cascode + n_current
         points = {}
@@ -210,14 +249,12 @@ class CornerModel:
         # Pairs at the common mode of the state
         if p_current:
             # The P pair's well is at VDD, so its VSB is VDD less its source
-            common = 0.0 if state == "p_only" else self.handover
             vsg = self.op("MP1", p_current, 0.4, 0.6)["vgs"]
             for _ in range(3):
                 well = min(max(vdd - common - vsg, 0.0), 1.2)
                 vsg = self.op("MP1", p_current, 0.4, well)["vgs"]
             points["MP1"] = self.op("MP1", p_current, common + vsg - bottom_node, well)
         if n_current:
-            common = vdd if state == "n_only" else self.handover
             vgs = self.op("MN1", n_current, 0.4, 0.2)["vgs"]
             for _ in range(3):
                 source = max(common - vgs, 0.0)
@@ -263,23 +300,24 @@ class CornerModel:
 
     def noise(self, points, gm_in):
         """Input-referred density (V^2/Hz) at each frequency and each device's
-        share, in the ef form and in the letter's 4kT gamma / gm (1 + fco / f)."""
+        share, in the ef form and in the letter's 4kT gamma / gm (1 + fco / f).
+        A pair's second device and the mirror's input share the operating
+        point of their twins."""
         kelvin = self.temp + KELVIN
         shares = {}
-        # Each pair and source device appears twice, once on each side
-        for name in ("MP1", "MN1", "MP4", "MN4"):
-            point = points.get(name)
+        for name, twin in NOISE_DEVICES.items():
+            point = points.get(twin)
             if point is None:
                 continue
             shares[name] = {}
-            for frequency in (1e3, 1e5):
+            for frequency in NOISE_FREQUENCIES:
                 thermal = point["sid"]
                 flicker = (point["fco"] / frequency) ** point["ef"]
                 letter = 4 * BOLTZMANN * kelvin * point["gamma"] * point["gm"] * (1 + point["fco"] / frequency)
-                shares[name][frequency] = {"ef_form": 2 * thermal * (1 + flicker) / gm_in ** 2,
-                                           "letter_form": 2 * letter / gm_in ** 2}
+                shares[name][frequency] = {"ef_form": thermal * (1 + flicker) / gm_in ** 2,
+                                           "letter_form": letter / gm_in ** 2}
         totals = {frequency: sum(share[frequency]["ef_form"] for share in shares.values())
-                  for frequency in (1e3, 1e5)}
+                  for frequency in NOISE_FREQUENCIES}
         return {"total": totals, "shares": shares}
 
     def stacks(self):

@@ -2,6 +2,7 @@ import json
 import math
 from pathlib import Path
 
+from .design import design_data
 from .netlist import pair_cells
 from .predict import STATES
 from .run import GATE_PATHS, ROWS, misses, stack_misses
@@ -52,16 +53,7 @@ def summary(design, results, limits):
                                "noise_100k_nv": math.sqrt(figure["noise"]["total"][1e5]) * 1e9}
                        for state, figure in result["states"].items()},
         }
-    return {
-        "devices": {name: {"model": device.model, "w_um": device.w_um, "l_um": device.l_um,
-                           "fingers": device.fingers, "drain": device.drain, "gate": device.gate,
-                           "source": device.source, "body": device.body, "role": device.role}
-                    for name, device in design.devices.items()},
-        "pairs": pair_cells(design),
-        "resistor": design.resistor,
-        "capacitors": design.capacitors,
-        "predictions": corners,
-    }
+    return {**design_data(design), "pairs": pair_cells(design), "predictions": corners}
 
 
 def write_report(path, design, results, limits, header, stopped=None):
@@ -135,7 +127,7 @@ def write_report(path, design, results, limits, header, stopped=None):
     lines += _table(["Corner", "Common mode", "Device", "Off the grid"], rows) if rows else ["None."]
 
     lines += ["", "## Noise shares at tt", "",
-              "Input-referred share of each device, both sides of the pair or source counted, in the ef form "
+              "Input-referred share of each device, in the ef form "
               "4kT gamma / gm (1 + (fco / f)^ef) and in the letter's form 4kT gamma / gm (1 + fco / f).", ""]
     rows = []
     for state in ("p_only", "n_only"):

@@ -24,23 +24,34 @@ def miller_capacitors(count):
     return cascode + gate
 
 
-def gate_capacitance(passives, corner_name):
-    """The output-to-gate capacitance of one output device."""
-    return passives.capacitance(corner_name, GATE_CAP_SIDE_UM, GATE_CAP_SIDE_UM)
+def gate_capacitance(passives, corner_name, design):
+    """The output-to-gate capacitance of one output device, the mean of the
+    two gate paths."""
+    return sum(_capacitance(passives, corner_name, design, name) for name, _ in GATE_PATHS) / len(GATE_PATHS)
 
 
-def capacitance(passives, corner_name, count):
+def capacitance(passives, corner_name, design):
     """Total Miller capacitance at a capacitor corner."""
-    return len(MILLER_PATHS) * count * passives.capacitance(corner_name, CAP_SIDE_UM, CAP_SIDE_UM)
+    return sum(_capacitance(passives, corner_name, design, name) for name, _ in MILLER_PATHS)
 
 
-def predict_all(design, tables, passives, limits):
-    """Figures of every corner and switch state with the design's sizes."""
+def _capacitance(passives, corner_name, design, name):
+    found = [capacitor for capacitor in design.capacitors if capacitor["name"] == name]
+    if len(found) != 1:
+        raise SizingError(f"the design holds {len(found)} capacitors named {name}")
+    capacitor = found[0]
+    return capacitor["count"] * passives.capacitance(corner_name, capacitor["w_um"], capacitor["l_um"])
+
+
+def predict_all(design, tables, passives, limits, names=None):
+    """Figures of every corner and switch state with the design's sizes, or
+    of the named corners only."""
     results = {}
     for corner in limits.corners:
+        if names is not None and corner.name not in names:
+            continue
         model = CornerModel(design, tables[corner.process], passives, corner,
-                            capacitance(passives, corner.cap, design.capacitor["count"]),
-                            gate_capacitance(passives, corner.cap))
+                            capacitance(passives, corner.cap, design), gate_capacitance(passives, corner.cap, design))
         states = {state: model.figures(state) for state in STATES}
         results[corner.name] = {
             "model": model,

@@ -11,20 +11,24 @@ Each row of the specification names its bench. The benches are plain ngspice dec
 | startup | unity follower with INP at 0.5 V, an operating point at full supply, then VDD ramped from 0 to vdd in 10 us from zero initial conditions | startup_us, and iq_live_ua and out_final_v for the log |
 | offset | unity follower with INP at vdd/2, operating point, one mismatch sample per run | vos_mv (out - inp, signed) |
 | step | unity follower, INP stepped from 0.5 V to 1.0 V and back with 1 ns edges, each level held for 10 us | slew, 0.1% settling and overshoot of each edge, and slew_v_us, settle_ns, overshoot_pct, the worst of the two |
+| noise_shares | `.noise` as in the noise bench at one common mode, the deck's parameter cm (0.75 V), with every element's contribution | cm_v, vn_1k_nv and vn_100k_nv, and each element's input-referred share vn_1k_nv_NAME and vn_100k_nv_NAME |
 
 A common mode whose loop gain has no falling 0 dB crossing, or whose low-frequency phase is more than 45 degrees from 0, makes cmsweep print an error and exit with status 1, so the run fails. The same happens when the loop gain rises above 0 dB again anywhere above 1.5 times the crossing, because a resonance there is not seen in the phase margin. cmsweep prints the highest loop gain above 1.5 times the crossing over the sweep as resonance_db. It reads the loop gain at its 20 points a decade, so a resonance narrow enough to fall between two points is missed (listed as bench:cmsweep_narrow_resonance). cmsweep, noise and supply also print hold_mv, the largest distance of the output from mid-supply, which gates nothing.
 
-The common-mode step of cmsweep is the deck's own parameter cm_step, 25 mV (61 common modes). `make mc` runs it at 5 mV with `signoff sim --at cm_step=0.005`.
+No row reads the noise_shares bench either. `make report` runs it at tt on the schematic for the prediction check (`doc/prediction_check.md`).
+
+The common-mode step of cmsweep is the deck's own parameter cm_step, 25 mV (61 common modes). `make mc` runs it at 5 mV with `signoff sim --at cm_step=0.005`. The held output is the supply times the deck's parameter out_frac, 0.5 (mid-supply) unless `--at` sets it. `tests/test_survivors.py` runs cmsweep at ff_hot with out_frac = 0.8667 (1.3 V), where the phase margin is under the row's 55 degrees (listed as bench:cmsweep_output_at_mid_supply).
 
 `tests/test_benches.py` runs the three decks on a stand-in amplifier in `tests/cases/standin_opamp.spice`. The stand-in is a two-pole amplifier with a known gain, GBW, phase margin, noise and supply current that vary with the common mode. The test compares each figure with the hand values (GBW within 1%, phase margin within 0.5 degrees), and checks that a stand-in with twice the GBW, one with a gain under unity and one with a single dead common mode are caught. The stand-in is a test input and never part of the block.
 
-`tests/test_benches_more.py` runs the swing, startup, offset and step decks on two more stand-ins. `tests/cases/standin_follower.spice` is an integrator with a second pole, an offset, a slew limit for each direction, output clamps and an output resistance. Its gm follows INP about mid-supply, so the high and the low level of the step bench each have their own loop. `tests/cases/standin_startup.spice` has a bias that rises with its own time constant once VDD passes a threshold, a supply current in proportion to the bias and an output transconductor scaled by the bias. The test compares the figures with hand values (settling within 0.5%, slew within 0.5%, overshoot within 0.05 points, start-up time within 20 ns, or 0.1 us where the output sets it) and checks these cases:
+`tests/test_benches_more.py` runs the swing, startup, offset and step decks on two more stand-ins. `tests/cases/standin_follower.spice` is an integrator with a second pole, an offset, a slew limit for each direction, output clamps and an output resistance. Its gm follows INP about mid-supply, so the high and the low level of the step bench each have their own loop. `tests/cases/standin_startup.spice` has a bias that rises with its own time constant once VDD passes a threshold, a supply current in proportion to the bias and an output transconductor scaled by the bias. The test compares the figures with hand values (settling within 0.5%, slew within 0.5%, overshoot within 0.05 points, start-up entry within 20 ns, or 0.1 us where the output sets it) and checks these cases:
 
 - A first-order follower with known tau and a second-order one with zeta 0.5 on one edge and 0.7 on the other, each with either edge the worse one.
 - A slew limit of 1 V/us on either edge.
 - Unequal clamps 40 mV and 30 mV from the rails, and clamps just past the 100 mV limit.
 - A built-in offset of +3 mV and -2 mV.
-- A live start (4.91 us), a start set by the output, a slow start read past the limit (32.5 us) and a late pulse of supply current that moves the last entry.
+- A live start (4.91 us, printed as 4.95 us), a start set by the output, a slow start read past the limit (32.5 us) and a late pulse of supply current that moves the last entry.
+- Starts that settle 26 ns and 55 ns after the ramp, which must read exactly 0.05 us and 0.1 us.
 - Start-up runs that must read the whole window of 100 us, which fails the row: a dead bias, a bias that settles without the output and the reverse, and an entry in the last 10 us of the window.
 - Runs that must exit with status 1 and no figure: a level that does not settle within 10 us, an output that cannot reach the step, and a missing cell.
 
@@ -40,10 +44,10 @@ The startup deck applies the start-up rule below.
 
 - The supply source is `dc {vdd} pwl(0 0 10u {vdd})`. ngspice takes the dc value for `op`, so the first analysis is the operating point of the live block at full supply, and its supply current is the reference (iq_live_ua).
 - The transient then starts from zero initial conditions (`uic`), ramps VDD in 10 us and runs for 100 us past the ramp with a 50 ns maximum step. INP stays at 0.5 V and INN is tied to OUT.
-- startup_us is the time from the end of the ramp to the last entry into both bands, the supply current within 10% of the reference and the output between 0.45 V and 0.55 V. The entry is interpolated between samples, and a block that meets both bands before the ramp ends reads 0.
+- startup_us is the time from the end of the ramp to the last entry into both bands, the supply current within 10% of the reference and the output between 0.45 V and 0.55 V. The entry is interpolated between samples, and a block that meets both bands before the ramp ends reads 0. The time is then rounded up to whole 50 ns steps of the transient, so a start within one step after the ramp reads 0.05 us. A few nanoseconds printed in us would otherwise be refused by signoff as a figure in the wrong unit.
 - If either band is missed at the last sample, the deck prints which one on a line that starts with "not started:", and startup_us is the window's 100 us, a lower bound that fails the row. A start slower than the 20 us limit but inside the window reads its own time and fails on it.
 - An entry in the last 10 us of the window reads the whole window in the same way, because an oscillating block can pass through both bands there by chance.
-- out_final_v, the output at the end of the window, and settled_us, the entry time counted from the start of the ramp, are printed for the log and gate nothing.
+- out_final_v, the output at the end of the window, and settled_us, the unrounded entry time counted from the start of the ramp, are printed for the log and gate nothing.
 
 ## Offset
 
@@ -62,6 +66,19 @@ The amplifier is a unity follower with the real load. INP is a pulse from 0.5 V 
 - slew_v_us is the lower of the two slews, settle_ns the longer settling time and overshoot_pct the larger overshoot.
 
 A level counts as unsettled when its output step differs from the input step by more than 10%, or when the output enters the band only in the second half of the level, because a drift or an oscillation always ends in the band at the end of the level. An unsettled level prints an error with the output's peak-to-peak over the second half, and none of its figures, and the run exits with status 1.
+
+## Noise shares
+
+The noise_shares deck asks `.noise` for the contribution of every noise source (its last argument), at 1, 10 and 100 kHz, and writes the spectra to `noise_shares.raw` in its run folder before it prints its own figures. Its `post` script, `benches/noise_shares.py`, reads that file and prints one share for each element at 1 kHz and 100 kHz.
+
+- ngspice gives each noise source of an element as a vector whose name extends the element's, and the element's own vector holds their sum. The script takes the element vectors only and adds an element's parts as powers where it has several (res_high_po holds a body and a head).
+- A kit device is a subcircuit, so its element is the subcircuit instance, named by its path below `xdut` without the leading x of each level (`mp3`, `pair_n_a`, `r1`). Elements of the bench itself carry the prefix `bench_` (`bench_rl`).
+- A share is the element's output contribution times inoise_spectrum / onoise_spectrum at that frequency, in nV/rtHz at the input. The shares added as powers give the deck's own vn_1k_nv and vn_100k_nv.
+- A raw file that is missing, holds complex values, is cut short or holds a vector that is no noise contribution stops the script with status 1, so the run fails.
+
+`tests/test_noise_shares.py` runs the deck and the script on `tests/cases/standin_noise.spice`, an ideal amplifier behind a 1 kOhm resistor at INP and a 4 kOhm resistor at INN. Each resistor's share must be sqrt(4 k T R) within 0.1%, and the total both of them added as powers. One share is also formed from the raw file's contribution and totals in the test itself.
+
+On the schematic at tt (`make report`, commit 0a52047 with this change's files) the shares of MP3 and MP4 are 39.4 nV/rtHz each at 1 kHz, MN3 and MN4 31.2, and each pair device 11.7 to 11.8, out of 74.8 nV/rtHz. At 100 kHz MN3 and MN4 give 17.5 each, MP3 and MP4 10.1, the N pair 8.2 and the P pair 6.0, out of 32.1 nV/rtHz. No other element carries 1% of the noise power at either frequency.
 
 ## Figures on the schematic
 

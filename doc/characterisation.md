@@ -21,7 +21,7 @@ PMOS rows hold magnitudes, so VGS means VSG, ID means |ID| and so on. The letter
 
 ## How a corner is run
 
-One batch ngspice process runs each of tt, ss, ff, sf and fs, with one thread and its own folder under `build/tables/runs/`. The five run at once and share the cores. Each process reads the kit's section of `libs.tech/combined/sky130.lib.spice` once, with the passive corner that sign-off pairs with it swapped in (high resistors and capacitors at ss, low at ff).
+One batch ngspice process runs each of tt, ss, ff, sf and fs, with one thread and its own folder under `build/tables/runs/`. The five run at once and share the cores. Each process reads the kit's section of `libs.tech/combined/sky130.lib.spice` once, with the passive corner that sign-off pairs with it swapped in (high resistors and capacitors at ss, low at ff). Once a corner's table and width table are written and checked, the runner removes the raw files of its run (about 670 MB a corner) and keeps deck.sp, width.sp, .spiceinit, run.log and seconds (about 3.7 MB). A corner that fails keeps its whole folder, raw files included. `make tables` prints the size of each table and of `build/tables` at its end.
 
 The circuit holds one instance for every device, length and VSB, all driven from one gate source. PMOS gates follow it through a VCVS of gain -1. Each group of one device and length has its own drain rail, and VDS is stepped on the rails by the control script. We first drew one instance for each VDS as well, so that a single sweep covered the grid, but with 1848 instances the circuit outgrows the processor's cache and a point cost about twice as much CPU time. With the VDS passes the tt corner took 103 s alone on one core. In the clean-clone CI run at commit 1051617, with the five sharing two cores and the width check's second circuit included, each corner took 110 to 122 ngspice CPU seconds and `make tables` 357 s in all.
 
@@ -96,3 +96,23 @@ The flicker exponent ef is 1.2 for nfet_01v8_lvt, 0.88 for pfet_01v8_lvt, 0.84 f
 - nfet_03v3_nvt at L = 0.5 um and 125 C is still in moderate inversion at VGS = -0.6 V, where the grid ends, and peaks at 18.1 to 20.1 S/A there. It stands as study:native_hot_range.
 - pfet_01v8_lvt at fs, L = 0.35 um and 125 C still rises 1.6% in gm/ID over the lowest 40 mV of the grid. It stands as study:pfet_lvt_hot_plateau.
 - pfet_01v8 at L = 0.15 um has a second hump of gm/ID in strong inversion, so a design lookup at 15 S/A finds three VGS values and raises. Smaller kinks of the same kind lie near 16 to 17.5 S/A at several other lengths. The width check counts these points as failing (study:width_5x2um_pfet_01v8).
+
+## Lengths between tabled values
+
+The lookups interpolate linearly in log L, but the kit's models are binned in L. At W = 2 um the bins of nfet_01v8_lvt, nfet_01v8 and pfet_01v8 start at 0.15, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, those of pfet_01v8_lvt at 0.35, 0.5, 1, 1.5, 2, 4 and 8 um, and those of nfet_03v3_nvt at 0.5 and 0.6 um. Every tabled length lies on the lower edge of a bin except 0.35 um for the three devices whose bins start at 0.15 um and 0.8 um for nfet_03v3_nvt, so a lookup between two of them mostly blends the parameters of two bins. The bin from 0.18 to 0.25 um holds no tabled length at all.
+
+`make lengthcheck` measures the error. It simulates every device of the tt table as a single 2 um finger at one length inside each interval (the geometric mean of its ends, on the 5 nm grid) and at every tabled length, at 27 C, VDS = 0.6 V and VSB = 0.2 V. One ngspice process runs the characterisation's DC sweep and a `.noise` at every 10 mV of VGS. At each gm/ID from 5 to 20 S/A in 0.25 S/A steps on the simulated curve, the prediction lookup is made at the simulated ID/W. gm/ID, gm/gds, S_id/gm and the ratio of flicker to thermal drain noise at 1 kHz must each agree within 5%. A device that misses must be listed in `signoff/pending` as `study:length_DEVICE`, and a listed row that no longer misses fails the check as well. The report is `build/reports/length_check.md`.
+
+The figures below are from the check's command (`python -m jurna.characterise.lengthcheck`, which `make lengthcheck` runs) at commit 0a52047 with local changes, on the tables built at that commit.
+
+| Device | Safe to design at (um) | Misses at (um) | Worst error |
+|---|---|---|---|
+| nfet_01v8_lvt | every tabled length, 0.295, 0.42 | 0.195, 0.705, 1.415, 2.83, 5.655 | S_id/gm +19.9% at L = 2.83 um, 5 S/A |
+| pfet_01v8_lvt | every tabled length | 0.42, 0.705, 1.415, 2.83, 5.655 | flicker/thermal +27.1% at L = 1.415 um, 10.25 S/A |
+| nfet_01v8 | every tabled length, 0.295, 0.42 | 0.195, 0.705, 1.415, 2.83, 5.655 | gm/gds +39.5% at L = 0.195 um, 20 S/A |
+| pfet_01v8 | every tabled length, 0.295 | 0.195, 0.42, 0.705, 1.415, 2.83, 5.655 | gm/gds +24.9% at L = 0.705 um, 17.5 S/A |
+| nfet_03v3_nvt | every tabled length | 0.55, 0.695 | flicker/thermal +17.8% at L = 0.55 um, 10.25 S/A |
+
+At the tabled lengths the simulated devices give the table's DC values again to 1e-11%, and S_id/gm and the noise ratio agree within 1.2%, which is what the table's 25 mV noise grid leaves. Between tabled lengths the lookup holds only at 0.295 and 0.42 um for nfet_01v8_lvt and nfet_01v8, and at 0.295 um for pfet_01v8. Both lie in the bin from 0.25 to 0.5 um, which holds the tabled 0.25 and 0.35 um as well. Every length that misses lies in a bin that holds at most one end of its interval, except 0.695 um for nfet_03v3_nvt, which misses by 9.98% in the flicker ratio although 0.6 and 0.8 um share its bin. A shared bin alone does not make a length safe. The misses are largest in gm/gds and in the flicker ratio. At L = 2.83 and 5.655 um one point of pfet_01v8 at 5 S/A fails without an error, because its current density lies above the highest reached by the longer tabled length.
+
+The sizer therefore keeps to tabled lengths, and `tests/test_sizer.py` holds every device that it draws to one of them.

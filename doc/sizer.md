@@ -19,7 +19,7 @@ Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um 
 | Class-AB bias stacks | MPD1, MPD2, MNDS and MND1, MND2, MPDS | Each stack replicates one output device and one floating device. |
 | Output | MPO (pfet_01v8_lvt), MNO (nfet_01v8_lvt) | Both low-threshold, so the floating devices between their gates keep some VDS at cold corners. |
 | Compensation | CM1 (OUT to the top cascode source), CM2 (OUT to the bottom one), CG1 (OUT to xp), CG2 (OUT to yn) | CM1 and CM2 are cap_mim_m3_1 cells of 20 x 20 um, repeated with m. CG1 and CG2 are one 11 x 11 um cell each, about 0.25 pF. |
-| Bias decoupling | MCVBNC, MCVBPC, MCVSW, MCVBABP, MCVBABN | nfet_01v8_lvt capacitors of L = 8 um from each bias to VSS, 60 fingers on the cascode biases and 40 on the others, about 0.13 pF a finger. |
+| Bias decoupling | MCVBNC, MCVBPC, MCVBABP, MCVBABN | nfet_01v8_lvt capacitors of L = 8 um from the cascode and class-AB biases to VSS, 60 fingers on the cascode biases and 40 on the others, about 0.13 pF a finger. The switch bias vsw has none. |
 | Cascode and switch biases | MNCB, MPCB, MSW with their feeders | Diode stacks fed from the core, each chosen to sit inside its window at every corner. |
 
 ## Sizing steps
@@ -90,7 +90,26 @@ The swing, startup, offset and step benches found three faults of the netlist of
 
 cmsweep holds the output at mid-supply, so its phase margin did not cover a follower at 0.5 V. It now also fails a common mode whose loop gain rises above 0 dB again past the crossing.
 
-Other known limits of the model, found by comparing its operating points with simulated ones:
+## Survivors of a random draw
+
+Twelve structural mutations of the sized netlist of commit 0a52047 (seed 20261225) were run against the rows on the schematic, and four passed every row. Each was then run on every bench at the nine corners and at the four corners of `signoff/crossings.toml`, with decks of its own where a bench did not show what matters.
+
+| Mutation | Verdict | What decides it |
+|---|---|---|
+| MS2A's gate on nsw in place of VSS | worse | once the tail conducts, nsw sits near 0.8 V and starves the pull-up. The block starts 1.2 to 1.6 us after the ramp at ss_cold and sf_cold in place of within it, and on a 100 us ramp its bias starts about 150 mV higher in supply |
+| MFVSW with half its fingers | worse | the tail is left 6 to 21 mV from triode at a common mode of 1.5 V in place of 84 to 131 mV, and noise_100k reaches 44.98 nV/rtHz at ss_hot against 45 |
+| MFVSW with twice its fingers | worse | MNM2 is left 12 to 25 mV from triode at the hand-over at sf_cold and ss_cold in place of 90 to 104 mV, and in triode at ss_cold_low_rc. Iq at ff_hot reaches 198.1 uA against 200 |
+| MCVSW's gate on vbabp, so vsw loses its capacitor | benign | the same as MCVSW removed, to three digits |
+
+The three that are worse pass every row, so each is a listed miss (`bench:survivor_*` in `signoff/pending`) with a strict xfail in `tests/test_survivors.py`. `tests/cases/survivors/handover.sp` sweeps the common mode and prints the hand-over and the spare voltage of the mirror at the hand-over and of the tail at 1.5 V. It reads the two MFVSW mutations under 50 mV and the built netlist above it at ss_cold, sf_cold and ff_hot, but no row reads it.
+
+MCVSW is dropped. Without it every corner and crossing still meets every row, the phase margin rises by 0.9 to 1.8 degrees at the hot corners, and the step still settles at every corner (304 against 353 ns at fs_hot). The overshoot of the 0.5 V step grows from 5.16% to 6.70% at ff_hot and from 1.64% to 3.24% at ss_hot_low_rc, and vsw is kicked 344 mV peak to peak during the step against 78 mV, recovering within about 1 us. It saves 40 fingers of 2 by 8 um, 640 um2 of gate and about 1,000 um2 once drawn with its ring. These figures are from `signoff sim` on the netlist of commit 0a52047 with MCVSW removed.
+
+The same runs found that a follower at ff_hot has less phase margin with its output away from mid-supply, where cmsweep holds it. With the output held at 1.3 V (cmsweep's parameter out_frac = 0.8667) the margin is 51.8 degrees at ff_hot against the row's 55, on the netlist without MCVSW. It is listed as `bench:cmsweep_output_at_mid_supply`.
+
+## Known limits of the model
+
+These limits were found by comparing the model's operating points with simulated ones:
 
 - The phase margin reads 4 to 8 degrees high.
 - The common mode is taken at three points only, so a dip of gain, GBW or noise between them is missed by the prediction, though not by the benches. The lowest simulated GBW lies near 0.5 V of common mode, a few percent under the value at 0 V (4.5% at tt and 6% at ss_cold on the netlist of commit c6a9dd7).
