@@ -1,4 +1,3 @@
-"""Each element's input-referred noise from the noise_shares deck's raw file."""
 import math
 import os
 import re

@@ -13,7 +13,7 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - O1
      - Branch currents and Miller capacitance taken as typical
      - ``tests/test_sizer.py::test_an_iq_budget_one_percent_over_the_limit_at_ff_hot_fails`` and ``test_iq_is_summed_in_both_switch_states``. The sizer solves the bias core at every corner from the tables and res_high_po at that corner, and takes the Miller capacitance at each capacitor corner. The prediction check at nine corners
-     - the Iq test passes: a budget 1% under the predicted highest Iq (ff_hot) is missed and one 1% over is met. The core current runs from 0.76 uA (ss_cold) to 1.38 uA (ff_hot) against 1 uA at tt. The predicted Iq at ff_hot is 186 uA against 191.9 uA in the schematic simulation of ``signoff run`` (``doc/sizer.md``). The prediction check (``make report``) passes at all nine corners on the schematic: GBW within +10.7% (ss_cold) and noise within 1.24 dB (sf_cold)
+     - the Iq test passes: a budget 1% under the predicted highest Iq (ff_hot) is missed and one 1% over is met. The core current runs from 0.76 uA (ss_cold) to 1.38 uA (ff_hot) against 1 uA at tt. The predicted Iq at ff_hot is 186 uA against 191.9 uA in the schematic simulation of ``signoff run`` (``doc/sizer.md``). The prediction check (``make report``) passes at all nine corners on the schematic in the clean-clone CI run of commit 3d71b14: GBW within +11.0% (ss_cold) and noise within 1.24 dB (sf_cold)
    * - O2
      - Grid did not reach the operating points
      - ``tests/test_lookup.py::test_past_an_axis_end_raises`` and ``test_on_an_axis_end_passes`` on a synthetic table, ``tests/test_tables.py::test_n_pair_source_at_one_volt`` and ``test_vsb_axis_ends`` on the built tables, ``tests/test_sizer.py::test_common_modes_of_0_and_1_5_v_stay_on_the_grid`` at ss_cold and ff_hot
@@ -29,15 +29,15 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - O5
      - W-for-L fault crashed the sizer
      - ``[[fault]]`` fco_width_for_length: the patch looks fco up at the finger width (2 um) at the same gm/ID in the operating point that feeds the noise model, and ``make check-prediction-tt`` predicts the built design again with it, beside the noise_shares bench at tt
-     - caught in ``signoff run``. The build is not redone, so the netlist stays the one that passed. The total at 1 kHz moves onto the simulated 93.21 nV/rtHz and passes, but the shares miss: MP3 and MP4 (L = 1 um) by -7.46 dB and MN3 and MN4 (L = 4 um) by +4.55 dB (``doc/prediction_check.md``)
+     - caught in ``signoff run``. The build is not redone, so the netlist stays the one that passed. The total at 1 kHz moves onto the simulated 93.21 nV/rtHz and passes, but the shares miss: MP3 and MP4 (L = 1 um) by -7.43 dB and MN3 and MN4 (L = 4 um) by +4.53 dB, in the clean-clone CI run of commit 3d71b14 (``doc/prediction_check.md``)
    * - L1
      - Planted faults stopped the build
      - ``[[fault]]`` pair_finger_moved and guard_ring_segment in ``signoff run``, each with ``build = "make layout"``
-     - both caught in ``signoff run``. Each patch was also applied once to a clone and built: only the layout check turned (pair_finger_moved: centroid offsets of -580 nm in ``pair_n`` and -51.2 nm in ``pair_p``; guard_ring_segment: both rings open), while drc, lvs and pex still passed. Of the sizer's faults, ``signoff run`` catches tail_quarter (row gbw on the schematic) and startup_removed (row startup on the schematic). tables_swapped now patches the table selection of the prediction (``jurna.sizer.devices.table_device``) and has no build step, so the prediction check re-predicts the design as built with NMOS tables for PMOS devices and fails at tt: GBW +50.1%, noise +7.88 dB at 1 kHz, and 8 of 12 shares past 2 dB. fco_width_for_length is caught as in O5
+     - both caught in ``signoff run``. Each patch was also applied once to a clone and built: only the layout check turned (pair_finger_moved: centroid offsets of -580 nm in ``pair_n`` and -51.2 nm in ``pair_p``; guard_ring_segment: both rings open), while drc, lvs and pex still passed. Of the sizer's faults, ``signoff run`` catches tail_quarter (row gbw on the schematic) and startup_removed (row startup on the schematic). tables_swapped now patches the table selection of the prediction (``jurna.sizer.devices.table_device``) and has no build step, so the prediction check re-predicts the design as built with NMOS tables for PMOS devices and fails at tt: GBW +50.8%, noise +7.88 dB at 1 kHz, and 8 of 12 shares past 2 dB (same run). fco_width_for_length is caught as in O5
    * - L2
      - PMOS gm/ID peak below 20 S/A at 125 C
      - ``tests/test_sizer.py::test_pfet_lvt_pair_at_125_c_is_looked_up_by_current`` at ss_hot and ff_hot, besides the table tests
-     - the P pair keeps its tt size at 125 C and is looked up by current density, with gm/ID between 5 and 20 S/A. The table tests still show the plateau of 18.5 to 21.2 S/A and the listed miss study:pfet_lvt_hot_plateau. The prediction check passes at ss_hot (GBW +2.3%, noise within 0.22 dB) and ff_hot (GBW -2.2%, noise within 0.23 dB)
+     - the P pair keeps its tt size at 125 C and is looked up by current density, with gm/ID between 5 and 20 S/A. The table tests still show the plateau of 18.5 to 21.2 S/A and the listed miss study:pfet_lvt_hot_plateau. The prediction check passes at ss_hot (GBW +2.6%, noise within 0.22 dB) and ff_hot (GBW -1.3%, noise within 0.23 dB) in the same run
    * - L3
      - N pair's VSB leaves the grid at the top of the common mode
      - As O2 (``test_common_modes_of_0_and_1_5_v_stay_on_the_grid``, n_only)
@@ -65,7 +65,7 @@ The plan's design review found fifteen faults, in ordinary operation (O), limits
    * - B4
      - GBW = gm_in / (2 pi Cm) reads high at ss
      - ``tests/test_sizer.py::test_two_pole_crossing_is_found_where_the_hand_calculation_puts_it``, ``test_nodal_loop_model_tends_to_gm_over_2_pi_cm`` and ``test_nodal_loop_model_gain_is_gm_r1_times_the_output_stage``. The prediction check
-     - the crossing of a two-pole loop with poles at 100 Hz and 2.2 MHz and A0 = 1e4 is found at 0.92 of gm / (2 pi C), within 0.1% of the hand value. The sizer's GBW is the crossing of a nodal loop model, which now includes the mirror side of the summing stage (``test_mirror_pole_lowers_the_crossing_as_a_doublet``). Without it the model read GBW 9 to 24% high. The prediction check passes at all nine corners, GBW within -5.3% (fs_hot) to +10.7% (ss_cold), and study:gbw_prediction_tt is removed
+     - the crossing of a two-pole loop with poles at 100 Hz and 2.2 MHz and A0 = 1e4 is found at 0.92 of gm / (2 pi C), within 0.1% of the hand value. The sizer's GBW is the crossing of a nodal loop model, which now includes the mirror side of the summing stage (``test_mirror_pole_lowers_the_crossing_as_a_doublet``). Without it the model read GBW 9 to 24% high. The prediction check passes at all nine corners in the clean-clone CI run of commit 3d71b14, GBW within -4.8% (fs_hot) to +11.0% (ss_cold), and study:gbw_prediction_tt is removed
    * - B5
      - Letter's noise form 2 dB under simulation
      - As O3, and ``tests/test_crosscheck.py::test_table_agrees_with_second_route`` (records gamma and fco)
@@ -96,3 +96,37 @@ A second reading of the plan found three more cases. We took each through the pl
      - The tail reaches VSS through the switch and mirror at high common mode, and the N pair then takes its current through the upper summing branches. The rise is zero with fixed upper sources and up to twice the tail with a mirror on top, so it depends on the summing stage.
      - supply bench over the common-mode sweep (``tests/test_benches.py``), sizer sums both switch states (``tests/test_sizer.py::test_iq_is_summed_in_both_switch_states`` and ``test_supply_current_counts_the_top_mirror_in_each_state``)
      - built: the summing stage has a mirror on top, so the N state draws more. The sizer predicts 110 uA against 100 uA at tt, and the supply bench in ``signoff run`` finds the highest Iq at 1.5 V at every corner
+
+
+Review of the layout plan
+-------------------------
+
+The plan's layout review found five faults of the whole-block layout, its extraction and its budget (P). Each part is built by a later issue, and its row names the test or run once that part is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Finding
+     - Test or run
+     - Result
+   * - P1
+     - No guard for the phase margin against the capacitance that extraction adds
+     - not built yet: the netlist's AD, AS, PD and PS, the loop model's wiring estimate and the phase-margin gate of ``make netlist`` come with the layout generators
+     - open. On the schematic without junction capacitance the phase margin is 59.5 degrees at ff_hot (``signoff/pending``, r2r_opamp:spec:pm)
+   * - P2
+     - A segmented resistor simulates above the schematic's one resistor
+     - not built yet: R1 is one res_high_po in the netlist until the resistor generator draws its segments
+     - open
+   * - P3
+     - Two matched groups cannot meet the 5 nm centroid check
+     - not built yet: the even finger counts of every 1:1 match come with the row generator. The pairs already hold even counts (``tests/test_sizer.py::test_the_pair_cells_follow_the_sizing``)
+     - open. MP3 and MP4 still have 157 fingers each
+   * - P4
+     - Routing beside the MIM arrays fails DRC
+     - not built yet: the router and the MIM arrays
+     - open
+   * - P5
+     - Sign-off on the extracted block overruns its budget
+     - not built yet: the first extracted block, timed corner by corner on 2 cores
+     - open. CI prints the time of every step on the schematic

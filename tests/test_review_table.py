@@ -4,27 +4,34 @@ from pathlib import Path
 import docutils.core
 import docutils.nodes
 import docutils.utils
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc/design_review.rst"
 FINDINGS = [f"{kind}{number}" for kind in "OLB" for number in range(1, 6)]
+LAYOUT_FINDINGS = [f"P{number}" for number in range(1, 6)]
 
 
-def rows():
+def tables():
     text = TABLE.read_text()
     document = docutils.core.publish_doctree(text, settings_overrides={"report_level": docutils.utils.Reporter.WARNING_LEVEL,
                                                                         "halt_level": docutils.utils.Reporter.WARNING_LEVEL})
-    table = next(iter(document.findall(docutils.nodes.table)))
     found = []
-    for row in table.findall(docutils.nodes.row):
-        found.append([entry.astext().strip() for entry in row.findall(docutils.nodes.entry)])
+    for table in document.findall(docutils.nodes.table):
+        found.append([[entry.astext().strip() for entry in row.findall(docutils.nodes.entry)]
+                      for row in table.findall(docutils.nodes.row)])
     return found
 
 
-def test_every_finding_has_a_test_or_run():
-    table = {row[0]: row for row in rows()[1:]}
-    assert sorted(table) == sorted(FINDINGS)
-    for finding in FINDINGS:
+def rows():
+    return tables()[0]
+
+
+@pytest.mark.parametrize("position, findings", [(0, FINDINGS), (2, LAYOUT_FINDINGS)])
+def test_every_finding_has_a_test_or_run(position, findings):
+    table = {row[0]: row for row in tables()[position][1:]}
+    assert sorted(table) == sorted(findings)
+    for finding in findings:
         assert len(table[finding]) == 4
         assert table[finding][2], f"{finding} names no test or run"
         assert table[finding][3], f"{finding} gives no result"

@@ -78,7 +78,7 @@ The noise_shares deck asks `.noise` for the contribution of every noise source (
 
 `tests/test_noise_shares.py` runs the deck and the script on `tests/cases/standin_noise.spice`, an ideal amplifier behind a 1 kOhm resistor at INP and a 4 kOhm resistor at INN. Each resistor's share must be sqrt(4 k T R) within 0.1%, and the total both of them added as powers. One share is also formed from the raw file's contribution and totals in the test itself.
 
-On the schematic at tt (`make report`, commit 0a52047 with this change's files) the shares of MP3 and MP4 are 39.4 nV/rtHz each at 1 kHz, MN3 and MN4 31.2, and each pair device 11.7 to 11.8, out of 74.8 nV/rtHz. At 100 kHz MN3 and MN4 give 17.5 each, MP3 and MP4 10.1, the N pair 8.2 and the P pair 6.0, out of 32.1 nV/rtHz. No other element carries 1% of the noise power at either frequency.
+On the schematic at tt (`make report` in a clean-clone CI run of commit 3d71b14) the shares of MP3 and MP4 are 39.4 nV/rtHz each at 1 kHz, MN3 and MN4 31.2, and each pair device 11.7 to 11.8, out of 74.8 nV/rtHz. At 100 kHz MN3 and MN4 give 17.5 each, MP3 and MP4 10.1, the N pair 8.2 and the P pair 6.0, out of 32.1 nV/rtHz. No other element carries 1% of the noise power at either frequency.
 
 ## Figures on the schematic
 

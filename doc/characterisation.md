@@ -103,7 +103,7 @@ The lookups interpolate linearly in log L, but the kit's models are binned in L.
 
 `make lengthcheck` measures the error. It simulates every device of the tt table as a single 2 um finger at one length inside each interval (the geometric mean of its ends, on the 5 nm grid) and at every tabled length, at 27 C, VDS = 0.6 V and VSB = 0.2 V. One ngspice process runs the characterisation's DC sweep and a `.noise` at every 10 mV of VGS. At each gm/ID from 5 to 20 S/A in 0.25 S/A steps on the simulated curve, the prediction lookup is made at the simulated ID/W. gm/ID, gm/gds, S_id/gm and the ratio of flicker to thermal drain noise at 1 kHz must each agree within 5%. A device that misses must be listed in `signoff/pending` as `study:length_DEVICE`, and a listed row that no longer misses fails the check as well. The report is `build/reports/length_check.md`.
 
-The figures below are from the check's command (`python -m jurna.characterise.lengthcheck`, which `make lengthcheck` runs) at commit 0a52047 with local changes, on the tables built at that commit.
+The figures below are from `make lengthcheck` in a clean-clone CI run of commit 3d71b14, on the tables built in that run.
 
 | Device | Safe to design at (um) | Misses at (um) | Worst error |
 |---|---|---|---|

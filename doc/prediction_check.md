@@ -89,27 +89,33 @@ Both of the prediction's faults change only the prediction of the design as buil
 
 | Fault | Patch | What turns |
 |---|---|---|
-| tables_swapped | `jurna.sizer.devices.table_device` gives the NMOS device of each kind for a PMOS one | GBW +50.1%, noise +7.88 dB at 1 kHz and +3.37 dB at 100 kHz, and 8 of 12 compared shares (worst MN1 at 100 kHz, -15.86 dB) |
-| fco_width_for_length | the operating point looks fco up at L = 2 um, the finger width, at the same gm/ID | the total stays within 0.23 dB, but MP3 and MP4 at 1 kHz read -7.46 dB and MN3 and MN4 +4.55 dB |
+| tables_swapped | `jurna.sizer.devices.table_device` gives the NMOS device of each kind for a PMOS one | GBW +50.8%, noise +7.88 dB at 1 kHz and +3.37 dB at 100 kHz, and 8 of 12 compared shares (worst MN1 at 100 kHz, -15.83 dB) |
+| fco_width_for_length | the operating point looks fco up at L = 2 um, the finger width, at the same gm/ID | the totals stay within 0.23 dB, but MP3 and MP4 at 1 kHz read -7.43 dB and MN3 and MN4 +4.53 dB |
 
-The pairs are drawn at L = 2 um, so their fco does not move under the second fault. MP3 and MP4 (L = 1 um) lose flicker noise and MN3 and MN4 (L = 4 um) gain it, and the total at 1 kHz lands on the simulated 93.21 nV/rtHz. Only the shares show the fault. These figures come from the fault copies of a `signoff run` on the netlist of commit 0a52047 with this change's files, before it was committed.
+The pairs are drawn at L = 2 um, so their fco does not move under the second fault. MP3 and MP4 (L = 1 um) lose flicker noise and MN3 and MN4 (L = 4 um) gain it, and the total at 1 kHz lands on the simulated 93.21 nV/rtHz. Only the shares show the fault. These figures come from the fault copies of the `signoff run` in a clean-clone CI run of commit 3d71b14.
 
 ## Results
 
-The `make report` that followed that `signoff run` passed at every corner on schematic figures. GBW was within -5.3% (fs_hot) to +10.7% (ss_cold), noise at 1 kHz within 1.05 dB and at 100 kHz within 1.24 dB (both sf_cold). Ten shares were compared at tt, and the largest error was -0.33 dB (MN1 at 100 kHz).
+`make report` in the same CI run passed at every corner on schematic figures. GBW was within -4.8% (fs_hot) to +11.0% (ss_cold), noise at 1 kHz within 1.05 dB and at 100 kHz within 1.24 dB (both sf_cold). Ten shares were compared at tt, and the largest error was -0.34 dB (MN4 at 100 kHz).
 
 | Corner | GBW predicted (MHz) | GBW simulated (MHz) | GBW ratio | Noise at 1 kHz | Noise at 100 kHz |
 |---|---|---|---|---|---|
-| tt | 3.919 | 3.701 | 1.059 | -0.43 dB | -0.28 dB |
-| ss_hot | 3.059 | 2.991 | 1.023 | -0.21 dB | -0.22 dB |
-| ss_cold | 3.161 | 2.855 | 1.107 | -0.96 dB | -1.19 dB |
-| ff_hot | 4.988 | 5.103 | 0.978 | +0.15 dB | +0.23 dB |
-| ff_cold | 5.451 | 5.015 | 1.087 | -0.62 dB | -0.72 dB |
-| sf_hot | 3.879 | 3.785 | 1.025 | -0.29 dB | -0.28 dB |
-| sf_cold | 3.997 | 3.623 | 1.103 | -1.05 dB | -1.24 dB |
-| fs_hot | 3.578 | 3.779 | 0.947 | +0.43 dB | +0.86 dB |
-| fs_cold | 4.145 | 3.797 | 1.092 | -0.51 dB | -0.65 dB |
+| tt | 3.919 | 3.684 | 1.064 | -0.43 dB | -0.28 dB |
+| ss_hot | 3.059 | 2.981 | 1.026 | -0.21 dB | -0.22 dB |
+| ss_cold | 3.161 | 2.848 | 1.110 | -0.96 dB | -1.19 dB |
+| ff_hot | 4.988 | 5.052 | 0.987 | +0.15 dB | +0.23 dB |
+| ff_cold | 5.451 | 4.985 | 1.093 | -0.62 dB | -0.72 dB |
+| sf_hot | 3.879 | 3.767 | 1.030 | -0.29 dB | -0.28 dB |
+| sf_cold | 3.997 | 3.610 | 1.107 | -1.05 dB | -1.24 dB |
+| fs_hot | 3.578 | 3.757 | 0.952 | +0.43 dB | +0.86 dB |
+| fs_cold | 4.145 | 3.780 | 1.097 | -0.51 dB | -0.65 dB |
 
-The cold corners read GBW highest, up to +10.7% at ss_cold, because their lowest simulated GBW lies near 0.5 V of common mode, between the model's points.
+| Device | Share at 1 kHz, predicted / simulated (nV/rtHz) | Share at 100 kHz, predicted / simulated (nV/rtHz) |
+|---|---|---|
+| MP3, MP4 | 38.16 / 39.37 | 9.80 / 10.10 |
+| MN3, MN4 | 30.75 / 31.21 and 31.24 | 16.86 / 17.50 and 17.52 |
+| MN1, MN2 | under 5% | 7.95 / 8.23 |
+
+The cold corners read GBW highest, up to +11.0% at ss_cold, because their lowest simulated GBW lies near 0.5 V of common mode, between the model's points.
 
 The first reading, on the sizing run `make netlist at commit c6a9dd7a7e20, 2026-12-25 02:33 UTC` and the `signoff run` that followed it, missed GBW at tt (+16.8%) and at the four cold corners, worst at ff_cold (+23.6%). Its loop model left out the mirror side of the summing stage (`doc/sizer.md`). Those files are kept in `tests/cases/prediction/`, with the noise_shares run of the later netlist beside them, and `tests/test_prediction_check.py` holds the check to them. That sizing predates the stored design, so those tests stand in for the prediction with the case's own figures and take the simulated shares as predicted.

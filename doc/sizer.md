@@ -62,23 +62,23 @@ From `make netlist` at commit be6aa10 in a clean clone, run by `.ci/run`, on the
 
 Every stack keeps 50 mV, the least being the class-AB PMOS stack at sf_cold (74 mV).
 
-`signoff run` in the same CI run simulates the schematic with the benches of `benches/` at the nine corners, and the offset bench over 40 mismatch samples at tt:
+`signoff run` in the same CI run simulates the schematic with the benches of `benches/` at the nine corners, and the offset bench over 40 mismatch samples at tt. The last column is the `signoff run` of the clean-clone CI run of commit 3d71b14, after MCVSW was dropped (see below). Its predictions are those of the table above.
 
-| Row | Worst on the schematic | Corner | Limit |
-|---|---|---|---|
-| gain | 75.7 dB | ss_cold | at least 75 |
-| gbw | 2.86 MHz | ss_cold | at least 2 |
-| pm | 57.7 deg | ff_hot | at least 55 |
-| swing_high | 42.3 mV | sf_hot | at most 100 |
-| swing_low | 16.2 mV | ss_hot | at most 100 |
-| noise_100k | 42.2 nV/rtHz | ss_hot | at most 45 |
-| iq | 191.9 uA | ff_hot | at most 200 |
-| startup | 0 us | every corner | at most 20 |
-| noise_1k (stretch) | 103.7 nV/rtHz | ss_hot | at most 60 |
-| offset_sigma (stretch) | 1.13 mV | tt, 40 samples | at most 1.5 |
-| gbw_spread (stretch) | 53.2% | fs_hot | at most 30 |
+| Row | Worst on the schematic, be6aa10 | Worst, 3d71b14 | Corner | Limit |
+|---|---|---|---|---|
+| gain | 75.7 dB | 75.7 dB | ss_cold | at least 75 |
+| gbw | 2.86 MHz | 2.85 MHz | ss_cold | at least 2 |
+| pm | 57.7 deg | 59.5 deg | ff_hot | at least 55 |
+| swing_high | 42.3 mV | 42.3 mV | sf_hot | at most 100 |
+| swing_low | 16.2 mV | 16.2 mV | ss_hot | at most 100 |
+| noise_100k | 42.2 nV/rtHz | 42.2 nV/rtHz | ss_hot | at most 45 |
+| iq | 191.9 uA | 191.9 uA | ff_hot | at most 200 |
+| startup | 0 us | 0.05 us (ss_cold, one step of the transient) | every corner | at most 20 |
+| noise_1k (stretch) | 103.7 nV/rtHz | 103.7 nV/rtHz | ss_hot | at most 60 |
+| offset_sigma (stretch) | 1.13 mV | 1.13 mV | tt, 40 samples | at most 1.5 |
+| gbw_spread (stretch) | 53.2% | 54.1% | fs_hot | at most 30 |
 
-Every binding row holds at every corner on the schematic, with thin margins on gain (0.7 dB), phase margin (2.7 degrees) and Iq (8 uA). noise_1k and gbw_spread miss at every corner, noise_1k mostly from the P pair's flicker noise. The prediction check compares the predictions above with these runs (`doc/prediction_check.md`).
+Every binding row holds at every corner on the schematic, with thin margins on gain (0.7 dB), phase margin (4.5 degrees at 3d71b14) and Iq (8 uA). noise_1k and gbw_spread miss at every corner, noise_1k mostly from the P pair's flicker noise. The prediction check compares the predictions above with these runs (`doc/prediction_check.md`).
 
 ## Changes after the first bench runs
 
