@@ -1,7 +1,7 @@
 PYTHON ?= python3
 TIMED = scripts/timed
-PAIRS = pair_n pair_p
-GDS = $(PAIRS:%=build/gds/%.gds)
+GROUPS = pair_n pair_p tail switch_mirror sum_top sum_bottom
+GDS = $(GROUPS:%=build/gds/%.gds)
 PROCESSES = tt ss ff sf fs
 TABLES = $(PROCESSES:%=build/tables/%.parquet)
 WIDTH_TABLES = $(PROCESSES:%=build/tables/width/%.parquet)
@@ -14,7 +14,7 @@ CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.
 TABLE_JOBS ?= 5
 
 .PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout layout-check signoff \
-	noise-shares check-prediction check-prediction-tt step report crossings mc test clean
+	noise-shares check-prediction check-prediction-tt step report crossings junction-study mc test clean
 
 all: tables widthcheck lengthcheck netlist layout
 
@@ -46,10 +46,13 @@ lengthcheck: build/tables/tt.parquet
 		--pending signoff/pending --out build/reports/length_check.md
 
 # The sizer writes build/netlist/r2r_opamp.spice and build/sizing.json only when
-# it predicts every row met, and stops otherwise
+# it predicts every row met, and stops otherwise. It then simulates cmsweep on
+# the schematic at ff_hot and ff_cold and adds Miller cells until the simulated
+# phase margin holds 60 deg, or stops and removes both.
 netlist: build/sizing.json
 
-build/sizing.json: $(TABLES) build/tables/passives.parquet $(wildcard jurna/sizer/*.py) signoff/r2r_opamp.limits.toml
+build/sizing.json: $(TABLES) build/tables/passives.parquet $(wildcard jurna/sizer/*.py) $(wildcard jurna/layout/*.py) \
+		signoff/r2r_opamp.limits.toml signoff/r2r_opamp.toml benches/cmsweep.sp
 	$(SIZER)
 
 # The sizer again from the built tables, without their prerequisites. A
@@ -68,10 +71,11 @@ crosscheck:
 # sizer or the tables behind it.
 layout:
 	test -f build/sizing.json || $(MAKE) netlist
-	$(PYTHON) -m jurna.layout --pairs build/sizing.json --gds build/gds --netlist build/netlist
+	$(PYTHON) -m jurna.layout --pairs build/sizing.json --groups build/sizing.json --gds build/gds --netlist build/netlist \
+		--matches build/gds/matches.json
 
 layout-check:
-	$(PYTHON) -m jurna.layout.check $(GDS) --report build/reports/layout_check.txt
+	$(PYTHON) -m jurna.layout.check $(GDS) --matches build/gds/matches.json --report build/reports/layout_check.txt
 
 signoff:
 	signoff run signoff/r2r_opamp.toml
@@ -109,6 +113,12 @@ step:
 	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md
 
 report: check-prediction step
+
+# JUNCTION AREAS, OUTSIDE CI
+# cmsweep at every corner on the netlist with and without its AD, AS, PD
+# and PS, into build/reports/junction_study.md
+junction-study:
+	$(PYTHON) scripts/junction_study.py
 
 # CORNER CROSSINGS, OUTSIDE CI
 # signoff/crossings.toml adds corners with the passives against the

@@ -112,16 +112,16 @@ The plan's layout review found five faults of the whole-block layout, its extrac
      - Result
    * - P1
      - No guard for the phase margin against the capacitance that extraction adds
-     - not built yet: the netlist's AD, AS, PD and PS, the loop model's wiring estimate and the phase-margin gate of ``make netlist`` come with the layout generators
-     - open. On the schematic without junction capacitance the phase margin is 59.5 degrees at ff_hot (``signoff/pending``, r2r_opamp:spec:pm)
+     - ``tests/test_pm_gate.py::test_the_simulated_margin_not_the_model_gates_the_netlist``, ``test_60_deg_passes_and_59_99_fails``, ``test_the_lower_corner_decides_in_either_order``, ``test_a_design_still_missing_after_the_last_round_writes_nothing`` and ``test_the_real_gate_at_ff_hot``. ``tests/test_group.py::test_junction_areas_by_hand`` and ``test_ngspice_sees_the_junction_capacitance`` for the netlist's AD, AS, PD and PS. ``make junction-study`` (cmsweep at nine corners with and without the areas). The loop model's wiring estimate is not built yet
+     - the gate of ``make netlist`` read 58.31 deg at ff_hot and 58.88 deg at ff_cold on the schematic with junction areas and 3 Miller cells a path, against 65.11 and 64.03 deg from the loop model, added a fourth cell and then read 66.98 and 67.29 deg (``doc/sizer.md``). With 4 cells the junction areas lower the margin by 0.28 to 0.68 deg and raise GBW by 0.01 to 0.02 MHz, and leave the gain as it was (``doc/layout.md``). The margin on the extracted block is not measured yet, because the block is not laid out
    * - P2
      - A segmented resistor simulates above the schematic's one resistor
      - not built yet: R1 is one res_high_po in the netlist until the resistor generator draws its segments
      - open
    * - P3
      - Two matched groups cannot meet the 5 nm centroid check
-     - not built yet: the even finger counts of every 1:1 match come with the row generator. The pairs already hold even counts (``tests/test_sizer.py::test_the_pair_cells_follow_the_sizing``)
-     - open. MP3 and MP4 still have 157 fingers each
+     - ``tests/test_sizer.py::test_an_odd_count_in_a_one_to_one_match_is_refused`` and ``test_every_one_to_one_match_is_sized_even``. ``tests/test_group.py::test_every_pattern_shares_its_centroids``, ``test_centroid_of_one_row_by_hand`` and ``test_odd_counts_of_a_match_are_refused``. ``make layout-check`` on every drawn group
+     - the sizer rounds MP3 and MP4 to 158 fingers, MP5 and MP6 to 112, and refuses an odd count in a 1:1 match with the device named. The layout check reads a centroid offset of 0.0 nm in both axes for the pairs, MNM1/MNM2, MP3/MP4, MP5/MP6, MN3/MN4 and MN5/MN6 (``doc/layout.md``). The MB1:MB2 ratio is drawn with the bias group, which is not built yet
    * - P4
      - Routing beside the MIM arrays fails DRC
      - not built yet: the router and the MIM arrays

@@ -1,11 +1,14 @@
+import json
 import random
 from pathlib import Path
 
 import pytest
 
+from cases.synthetic_groups import Block, write_group_gds
 from cases.synthetic_pairs import slot_rows, write_pair_gds
+from jurna.layout import layers as ly
 from jurna.layout.__main__ import main as build_main
-from jurna.layout.check import check_gds, main, run
+from jurna.layout.check import CheckError, DeviceKey, check_gds, main, read_matches, run
 
 PAIRS = Path(__file__).resolve().parent / "cases" / "pairs.toml"
 ABBA = ["DABBAD", "DBAABD"]
@@ -241,3 +244,425 @@ def test_worst_offset_takes_larger_axis(offset):
     from jurna.layout.check import Result
     result = Result("pair_syn", offsets={("A", "B"): offset})
     assert result.worst_offset == 8.0
+
+
+# MATCHED GROUPS
+
+MIRROR = {"A": ("nsw", "VSS", "a"), "B": ("nsw", "VSS", "b")}
+MNM1 = DeviceKey("NMOS", "nsw", {"VSS", "a"})
+MNM2 = DeviceKey("NMOS", "nsw", {"VSS", "b"})
+MIRROR_MATCH = [{"MNM1": MNM1, "MNM2": MNM2}]
+
+
+def mirror(tmp_path, rows=ABBA, shifts=None, name="switch_mirror", **options):
+    block = Block("NMOS", rows, MIRROR, "VSS", shifts=shifts or {})
+    return write_group_gds(tmp_path / f"{name}.gds", [block], name=name, **options)
+
+
+def test_mirror_passes(tmp_path):
+    result = check_gds(mirror(tmp_path), MIRROR_MATCH)
+    assert result.cell == "switch_mirror"
+    assert result.failures == []
+    assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
+    assert result.matches == [["MNM1", "MNM2"]]
+
+    ok, lines, _ = run([str(mirror(tmp_path))], {"switch_mirror": MIRROR_MATCH})
+    assert ok, lines
+    assert lines[:2] == [
+        "switch_mirror match 1: centroid offset MNM2 against MNM1: dx +0.0 nm, dy +0.0 nm",
+        "pass switch_mirror: centroids of 1 match, end dummies and guard rings"]
+
+
+# The two sides share their gate, so only the drains tell them apart.
+def test_shared_gate_told_apart_by_drain(tmp_path):
+    legacy = check_gds(mirror(tmp_path))
+    assert legacy.failures == ["expected two gate nets in the pair, found 1: nsw"]
+
+    result = check_gds(mirror(tmp_path, rows=["DAABBD", "DAABBD"]), MIRROR_MATCH)
+    assert result.offsets == {("MNM1", "MNM2"): (3000.0, 0.0)}
+    assert result.failures == [
+        "centroid of MNM2 lies +3000.0 nm, +0.0 nm from MNM1, over 5 nm"]
+
+
+# Row 1 is DABBAD, so finger 4 is an A finger (MNM1) and finger 2 a B finger
+# (MNM2). Each side has four fingers, so a move shifts its centroid by a quarter.
+@pytest.mark.parametrize("shift", [40, -40])
+@pytest.mark.parametrize("finger, sign", [(4, -1), (2, 1)])
+def test_mirror_offset_past_limit_fails(tmp_path, shift, finger, sign):
+    result = check_gds(mirror(tmp_path, shifts={(0, finger): shift}), MIRROR_MATCH)
+    dx = sign * shift / 4
+    assert result.offsets == {("MNM1", "MNM2"): (dx, 0.0)}
+    assert result.failures == [f"centroid of MNM2 lies {dx:+.1f} nm, +0.0 nm from MNM1, "
+                               "over 5 nm"]
+    assert result.worst_offset == 10.0
+
+
+@pytest.mark.parametrize("shift", [20, -20])
+@pytest.mark.parametrize("finger, sign", [(4, -1), (2, 1)])
+def test_mirror_offset_at_limit_passes(tmp_path, shift, finger, sign):
+    result = check_gds(mirror(tmp_path, shifts={(0, finger): shift}), MIRROR_MATCH)
+    assert result.offsets == {("MNM1", "MNM2"): (sign * shift / 4, 0.0)}
+    assert result.failures == []
+
+
+# RATIO MATCHES
+
+@pytest.mark.parametrize("rows", [["DBBAABBD"], ["DBBABBD"] * 3],
+                         ids=["1to2", "3to12"])
+def test_ratio_symmetric_passes(tmp_path, rows):
+    result = check_gds(mirror(tmp_path, rows=rows), MIRROR_MATCH)
+    assert result.failures == []
+    assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
+
+
+def test_ratio_asymmetric_fails(tmp_path):
+    # A at fingers 1 and 2, B at 3 to 6, so the B centroid lies 3 pitches right
+    result = check_gds(mirror(tmp_path, rows=["DAABBBBD"]), MIRROR_MATCH)
+    assert result.offsets == {("MNM1", "MNM2"): (4500.0, 0.0)}
+    assert result.failures == [
+        "centroid of MNM2 lies +4500.0 nm, +0.0 nm from MNM1, over 5 nm"]
+
+
+# MISSING DEVICES
+
+@pytest.mark.parametrize("missing", [
+    DeviceKey("NMOS", "nsw", {"VSS", "c"}),
+    DeviceKey("PMOS", "nsw", {"VSS", "a"}),
+    DeviceKey("NMOS", "nsx", {"VSS", "a"}),
+], ids=["drain", "kind", "gate"])
+@pytest.mark.parametrize("first", [False, True])
+def test_missing_device_named(tmp_path, missing, first):
+    match = {"MNM1": MNM1, "MNM3": missing}
+    if first:
+        match = {"MNM3": missing, "MNM1": MNM1}
+    result = check_gds(mirror(tmp_path), [match])
+    assert len(result.failures) == 1
+    assert result.failures[0].startswith("MNM3 (")
+    assert "is not found in the GDS" in result.failures[0]
+    assert result.offsets == {}
+
+    ok, lines, _ = run([str(mirror(tmp_path))], {"switch_mirror": [match]})
+    assert not ok
+    assert any(line.startswith("FAIL switch_mirror: MNM3 (") for line in lines)
+
+
+def test_missing_device_lists_its_gate(tmp_path):
+    result = check_gds(mirror(tmp_path), [{"MNM1": MNM1, "MNM3": DeviceKey(
+        "NMOS", "nsw", {"VSS", "c"})}])
+    assert result.failures == ["MNM3 (NMOS, gate nsw, diffusions VSS and c) is not found in "
+                               "the GDS, gate nsw holds NMOS between VSS and a; VSS and b"]
+
+
+# MALFORMED MATCHES
+
+@pytest.mark.parametrize("matches, message", [
+    ({"MNM1": MNM1, "MNM2": MNM2}, "must be a list"),
+    ([{"MNM1": MNM1}], "two or more"),
+    ([{"MNM1": MNM1, "MNM2": ("NMOS", "nsw", ["VSS", "b"])}], "not as a DeviceKey"),
+    ([{"MNM1": MNM1, "MNM2": DeviceKey("NMOS", "nsw", ["a", "VSS"])}], "the same device"),
+])
+def test_malformed_matches(tmp_path, matches, message):
+    path = mirror(tmp_path)
+    with pytest.raises(CheckError, match=message):
+        check_gds(path, matches)
+    ok, lines, results = run([str(path)], {"switch_mirror": matches})
+    assert not ok
+    assert results == []
+    assert message in lines[0]
+
+
+@pytest.mark.parametrize("kind, gate, diffusions", [
+    ("XMOS", "nsw", ["VSS"]), ("NMOS", "", ["VSS"]), ("NMOS", "nsw", "VSS"),
+    ("NMOS", "nsw", ["VSS", "a", "b"]), ("NMOS", "nsw", []), ("NMOS", "nsw", [["VSS"]])])
+def test_bad_device_key(kind, gate, diffusions):
+    with pytest.raises(CheckError):
+        DeviceKey(kind, gate, diffusions)
+
+
+def test_device_key_ignores_diffusion_order():
+    key = DeviceKey("PMOS", "x1", ["tn1", "VDD"])
+    assert key == DeviceKey("PMOS", "x1", {"VDD", "tn1"})
+    assert key.diffusions == frozenset({"VDD", "tn1"})
+    assert DeviceKey("NMOS", "g", ["VSS", "VSS"]).diffusions == frozenset({"VSS"})
+    with pytest.raises(AttributeError):
+        key.gate = "x2"
+
+
+# SEVERAL MATCHES IN ONE CELL
+
+# MP3 and MP4 are longer than their cascodes MP5 and MP6, and x1 is both the
+# gate of MP3 and MP4 and the drain of MP5.
+SUM_TOP_SLOTS = {"A": ("x1", "VDD", "tn1"), "B": ("x1", "VDD", "tn2"),
+                 "C": ("vbpc", "tn1", "x1"), "E": ("vbpc", "tn2", "xp")}
+SUM_TOP = [{"MP3": DeviceKey("PMOS", "x1", {"VDD", "tn1"}),
+            "MP4": DeviceKey("PMOS", "x1", {"VDD", "tn2"})},
+           {"MP5": DeviceKey("PMOS", "vbpc", {"tn1", "x1"}),
+            "MP6": DeviceKey("PMOS", "vbpc", {"tn2", "xp"})}]
+
+
+def sum_top(tmp_path, shifts=None):
+    block = Block("PMOS", ["DABBAD", "DCEECD", "DBAABD", "DECCED"], SUM_TOP_SLOTS, "VDD",
+                  lengths={"A": 500, "B": 500}, shifts=shifts or {})
+    return write_group_gds(tmp_path / "sum_top.gds", [block], name="sum_top")
+
+
+def test_sum_top_passes(tmp_path):
+    result = check_gds(sum_top(tmp_path), SUM_TOP)
+    assert result.failures == []
+    assert result.offsets == {("MP3", "MP4"): (0.0, 0.0), ("MP5", "MP6"): (0.0, 0.0)}
+
+
+# Finger 4 is MP3 in row 1 and MP5 in row 2, each one of four fingers.
+@pytest.mark.parametrize("large_first", [False, True])
+def test_worst_offset_over_matches(tmp_path, large_first):
+    moves = (40, 80) if large_first else (80, 40)
+    result = check_gds(sum_top(tmp_path, {(0, 4): moves[0], (1, 4): moves[1]}), SUM_TOP)
+    assert result.offsets == {("MP3", "MP4"): (-moves[0] / 4, 0.0),
+                              ("MP5", "MP6"): (-moves[1] / 4, 0.0)}
+    assert len(result.failures) == 2
+    assert result.worst_offset == 20.0
+
+    _, lines, _ = run([str(tmp_path / "sum_top.gds")], {"sum_top": SUM_TOP})
+    assert lines[-2] == "worst centroid offset: 20.0 nm in sum_top"
+
+
+# Three mirror outputs in one match, finger 2 of row 1 a B finger and finger 3
+# a C finger, each one of four
+@pytest.mark.parametrize("large_first", [False, True])
+def test_worst_offset_within_one_match(tmp_path, large_first):
+    slots = dict(MIRROR, C=("nsw", "VSS", "c"))
+    match = dict(MIRROR_MATCH[0], MNM3=DeviceKey("NMOS", "nsw", {"VSS", "c"}))
+    moves = {(0, 2): 80, (0, 3): 40} if large_first else {(0, 2): 40, (0, 3): 80}
+    block = Block("NMOS", ["DABCCBAD", "DCBAABCD"], slots, "VSS", shifts=moves)
+    path = write_group_gds(tmp_path / "mirror3.gds", [block], name="mirror3")
+
+    result = check_gds(path, [match])
+    assert result.offsets == {("MNM1", "MNM2"): (moves[(0, 2)] / 4, 0.0),
+                              ("MNM1", "MNM3"): (moves[(0, 3)] / 4, 0.0)}
+    assert len(result.failures) == 2
+    assert result.worst_offset == 20.0
+
+
+# WELLS AND RINGS
+
+TAIL_SLOTS = {"A": ("vbp", "VDD", "tail"), "B": ("st", "sp", "x")}
+
+
+def tail(tmp_path, first=None, second=None, rows=("DAAD", "DBBD"), outer_ring=False):
+    blocks = [Block("PMOS", [rows[0]], TAIL_SLOTS, "VDD", **(first or {})),
+              Block("PMOS", [rows[1]], TAIL_SLOTS, "sp", **(second or {}))]
+    return write_group_gds(tmp_path / "tail.gds", blocks, name="tail", outer_ring=outer_ring)
+
+
+def test_two_wells_pass(tmp_path):
+    ok, lines, results = run([str(tail(tmp_path))], {"tail": []})
+    assert ok, lines
+    assert results[0].failures == []
+    assert lines[0] == "pass tail: no matches, end dummies and guard rings"
+
+
+@pytest.mark.parametrize("which", ["first", "second"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_two_wells_one_ring_open(tmp_path, which, side):
+    result = check_gds(tail(tmp_path, **{which: {"ring_gap": side}}), [])
+    assert len(result.failures) == 1
+    assert result.failures[0].startswith(
+        "guard ring (n+ tap) is not one closed ring around the group in the n-well at")
+
+
+@pytest.mark.parametrize("which", ["first", "second"])
+@pytest.mark.parametrize("layer", ["li", "met1"])
+def test_two_wells_one_ring_metal_open(tmp_path, which, layer):
+    result = check_gds(tail(tmp_path, **{which: {"ring_gap": "top", "gap_layers": (layer,)}}),
+                       [])
+    assert len(result.failures) == 1
+    assert "guard ring (n+ tap) at" in result.failures[0]
+    assert f"has no closed {layer} over it" in result.failures[0]
+
+
+@pytest.mark.parametrize("kind, ring", [("NMOS", "p+ tap"), ("PMOS", "n+ tap")])
+def test_fingers_without_ring(tmp_path, kind, ring):
+    block = Block(kind, ABBA, MIRROR, "VSS", ring=False)
+    path = write_group_gds(tmp_path / "bare.gds", [block], name="bare")
+    result = check_gds(path, [])
+    assert len(result.failures) == 1
+    assert f"guard ring ({ring}) is not one closed ring around the group" in result.failures[0]
+
+
+# Drawn side by side at one height, the two rows read as one row DAADBBD
+# when the rings are not told apart, which would end in dummies on both sides.
+@pytest.mark.parametrize("rows, end", [(("DAA", "DBBD"), "right"), (("DAAD", "BBD"), "left")])
+@pytest.mark.parametrize("outer_ring", [False, True])
+def test_row_in_ring_needs_end_dummy(tmp_path, rows, end, outer_ring):
+    result = check_gds(tail(tmp_path, rows=rows, outer_ring=outer_ring), [])
+    assert len(result.failures) == 1
+    assert f"ends without a dummy on the {end}" in result.failures[0]
+
+
+def test_outer_ring_keeps_wells_apart(tmp_path):
+    result = check_gds(tail(tmp_path, outer_ring=True), [])
+    assert result.failures == []
+
+
+# MIXED KINDS
+
+MIXED_SLOTS = {"A": ("vbn", "VSS", "n1"), "B": ("vbn", "VSS", "n2"),
+               "C": ("vbp", "VDD", "p1"), "E": ("vbp", "VDD", "p2")}
+MIXED = [{"MN1": DeviceKey("NMOS", "vbn", {"VSS", "n1"}),
+          "MN2": DeviceKey("NMOS", "vbn", {"VSS", "n2"})},
+         {"MP1": DeviceKey("PMOS", "vbp", {"VDD", "p1"}),
+          "MP2": DeviceKey("PMOS", "vbp", {"VDD", "p2"})}]
+
+
+def mixed(tmp_path, pmos_rows=("DCEECD", "DECCED"), **options):
+    blocks = [Block("NMOS", ["DABBAD", "DBAABD"], MIXED_SLOTS, "VSS"),
+              Block("PMOS", list(pmos_rows), MIXED_SLOTS, "VDD")]
+    return write_group_gds(tmp_path / "mixed.gds", blocks, name="mixed", **options)
+
+
+@pytest.mark.parametrize("outer_ring", [False, True])
+def test_mixed_kinds_with_matches(tmp_path, outer_ring):
+    result = check_gds(mixed(tmp_path, outer_ring=outer_ring), MIXED)
+    assert result.failures == []
+    assert result.offsets == {("MN1", "MN2"): (0.0, 0.0), ("MP1", "MP2"): (0.0, 0.0)}
+
+    legacy = check_gds(tmp_path / "mixed.gds")
+    assert legacy.failures == ["one pair holds one device type, found ['NMOS', 'PMOS']"]
+
+
+def test_mixed_kinds_ratio_off(tmp_path):
+    result = check_gds(mixed(tmp_path, pmos_rows=("DCCEEEED",)), MIXED)
+    assert result.offsets[("MP1", "MP2")] == (4500.0, 0.0)
+    assert result.failures == ["centroid of MP2 lies +4500.0 nm, +0.0 nm from MP1, over 5 nm"]
+
+
+# GENERATED CELLS WITH MATCHES
+
+def pair_matches(kind):
+    return [{"MA": DeviceKey(kind, "INP", {"DP", "TAIL"}),
+             "MB": DeviceKey(kind, "INN", {"DN", "TAIL"})}]
+
+
+def test_generated_pairs_with_matches(tmp_path):
+    gds = tmp_path / "gds"
+    assert build_main(["--pairs", str(PAIRS), "--gds", str(gds),
+                       "--netlist", str(tmp_path / "netlist")]) == 0
+    ok, lines, results = run([str(gds / "pair_n.gds"), str(gds / "pair_p.gds")],
+                             {"pair_n": pair_matches("NMOS"), "pair_p": pair_matches("PMOS")})
+    assert ok, lines
+    for result in results:
+        assert result.failures == []
+        assert result.offsets[("MA", "MB")] == pytest.approx((0.0, 0.0), abs=0.01)
+
+
+# MATCHES FILE
+
+def matches_json(matches):
+    return {cell: [{name: {"kind": key.kind, "gate": key.gate,
+                           "diffusions": sorted(key.diffusions)}
+                    for name, key in match.items()} for match in cell_matches]
+            for cell, cell_matches in matches.items()}
+
+
+def test_matches_file(tmp_path):
+    pair = write_pair_gds(tmp_path / "pair_syn.gds", slot_rows(ABBA))
+    group = mirror(tmp_path)
+    path = tmp_path / "matches.json"
+    path.write_text(json.dumps(matches_json({"switch_mirror": MIRROR_MATCH})))
+    assert read_matches(path) == {"switch_mirror": MIRROR_MATCH}
+
+    report = tmp_path / "report.txt"
+    assert main([str(pair), str(group), "--matches", str(path), "--report", str(report)]) == 0
+    lines = report.read_text().splitlines()
+    assert "pass pair_syn: centroids, end dummies and guard ring" in lines
+    assert "pass switch_mirror: centroids of 1 match, end dummies and guard rings" in lines
+
+    # The same cell under the rule for pairs fails on its one gate net
+    assert main([str(pair), str(group)]) == 1
+
+
+def test_matches_for_cell_not_given(tmp_path):
+    pair = write_pair_gds(tmp_path / "pair_syn.gds", slot_rows(ABBA))
+    ok, lines, _ = run([str(pair)], {"switch_mirror": MIRROR_MATCH})
+    assert not ok
+    assert "FAIL switch_mirror: matches are given but no GDS of this cell was checked" in lines
+
+
+GOOD_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "a"]}
+OTHER_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "b"]}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such matches file"),
+    ("", "cannot be read as JSON"),
+    ('{"switch_mirror": [{"MNM1": ', "cannot be read as JSON"),
+    ("\x9f\x92 garbage", "cannot be read as JSON"),
+    ("[]", "expected an object"),
+    ('{"switch_mirror": {}}', "not a list"),
+    ('{"switch_mirror": ["MNM1"]}', "not an object of devices"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE}]}), "two or more"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": GOOD_DEVICE}]}),
+     "the same device"),
+    ('{"switch_mirror": [{"MNM1": %s, "MNM1": %s}]}'
+     % (json.dumps(GOOD_DEVICE), json.dumps(OTHER_DEVICE)), "given twice"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(
+        OTHER_DEVICE, kind="nfet")}]}), "neither NMOS nor PMOS"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(
+        OTHER_DEVICE, diffusions="VSS")}]}), "a list of one or two nets"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(
+        OTHER_DEVICE, diffusions=["VSS", "a", "b"])}]}), "a list of one or two nets"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": {"kind": "NMOS",
+                                                                  "gate": "nsw"}}]}),
+     "expected kind, gate and diffusions"),
+], ids=["missing", "empty", "truncated", "binary", "list", "cell-object", "match-string",
+        "one-device", "same-device", "name-twice", "kind", "diffusion-string",
+        "three-diffusions", "no-diffusions"])
+def test_bad_matches_file(tmp_path, capsys, text, message):
+    path = tmp_path / "matches.json"
+    if text is not None:
+        path.write_bytes(text.encode("latin-1"))
+    with pytest.raises(CheckError, match=message):
+        read_matches(path)
+
+    report = tmp_path / "report.txt"
+    assert main([str(mirror(tmp_path)), "--matches", str(path), "--report", str(report)]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith(f"FAIL {path}: ")
+    assert message in printed[0]
+    assert printed[-1] == "LAYOUT CHECK FAIL"
+    assert report.read_text().splitlines() == printed
+
+
+# EXTRACTION FAILURES WITH MATCHES
+
+def test_unreadable_gds_with_matches(tmp_path):
+    ok, lines, results = run([str(tmp_path / "switch_mirror.gds")],
+                             {"switch_mirror": MIRROR_MATCH})
+    assert not ok
+    assert results == []
+    assert "no such GDS" in lines[0]
+
+
+def test_no_finger_with_matches(tmp_path):
+    layout = ly.new_layout()
+    canvas = ly.Canvas(layout, "switch_mirror")
+    canvas.box(ly.MET1, 0, 0, 1000, 1000)
+    layout.write(str(tmp_path / "switch_mirror.gds"))
+    ok, lines, _ = run([str(tmp_path / "switch_mirror.gds")], {"switch_mirror": MIRROR_MATCH})
+    assert not ok
+    assert "FAIL switch_mirror: no transistor found" in lines
+
+
+# The poly covers the right end of the diffusion, so the gate has one side only
+def test_gate_with_one_side_with_matches(tmp_path):
+    layout = ly.new_layout()
+    canvas = ly.Canvas(layout, "switch_mirror")
+    canvas.box(ly.DIFF, 0, 0, 1000, 1000)
+    canvas.box(ly.NSDM, -125, -125, 1125, 1125)
+    canvas.box(ly.POLY, 700, -130, 1200, 1130)
+    layout.write(str(tmp_path / "switch_mirror.gds"))
+    with pytest.raises(CheckError, match="does not extract"):
+        check_gds(tmp_path / "switch_mirror.gds", MIRROR_MATCH)
+    ok, lines, _ = run([str(tmp_path / "switch_mirror.gds")], {"switch_mirror": MIRROR_MATCH})
+    assert not ok
+    assert "does not extract" in lines[0]

@@ -9,8 +9,8 @@ from jurna import kit
 from jurna.kit import KitError
 from jurna.layout import layers as ly
 from jurna.layout.__main__ import load_pairs
-from jurna.layout.pair import PairError, PairSpec, build_pair, schematic, write_pair
-from jurna.layout.rows import RowError, assign_strips
+from jurna.layout.group import plan_group
+from jurna.layout.pair import PairError, PairSpec, build_pair, group_spec, schematic, write_pair
 
 PAIRS = Path(__file__).resolve().parent / "cases" / "pairs.toml"
 CELLS = ["pair_n", "pair_p"]
@@ -57,46 +57,33 @@ def test_cells_in_pairs_file(built):
 @pytest.mark.parametrize("name", CELLS)
 def test_finger_count(built, name):
     spec, layout, cell, spice = built[name]
-    assert gates(layout, cell).count() == 2 * spec.fingers + 4
+    rows = sum(len(block.rows) for block in plan_group(group_spec(spec)))
+    assert gates(layout, cell).count() == 2 * spec.fingers + 2 * rows
 
-    counts = dict(re.findall(r"^X([AB]) .* m=(\d+)\s*$", spice, re.M))
+    counts = dict(re.findall(r"^X([AB]) .* m=(\d+) AD=\S+ AS=\S+ PD=\S+ PS=\S+\s*$", spice, re.M))
     assert counts == {"A": str(spec.fingers), "B": str(spec.fingers)}
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_row_patterns(built, name):
+def test_rows_end_in_dummies(built, name):
     spec = built[name][0]
-    units = spec.fingers // 4
-    rows = ["".join(row) for row in spec.row_patterns()]
-    assert rows == ["D" + "ABBA" * units + "D", "D" + "BAAB" * units + "D"]
-
-
-def test_strips_of_first_row():
-    strips = assign_strips("DABBAABBAD")
-    assert strips == ["DA", "DA", "S", "DB", "S", "DA", "S", "DB", "S", "DA", "DA"]
-
-
-def test_strips_of_second_row():
-    strips = assign_strips("DBAABBAABD")
-    assert strips == ["DB", "DB", "S", "DA", "S", "DB", "S", "DA", "S", "DB", "DB"]
+    for block in plan_group(group_spec(spec)):
+        for row in block.rows:
+            slots = [part.device for part in row.parts if hasattr(part, "device")]
+            assert slots[0] == slots[-1] == "D"
+            assert slots.count("A") == slots.count("B")
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_row_gates_at_equal_pitch(built, name):
     spec, layout, cell, _ = built[name]
     rows = gate_rows(layout, cell)
-    patterns = spec.row_patterns()
-    assert len(rows) == len(patterns)
-
-    for xs, pattern in zip(rows, patterns):
-        assert len(xs) == len(pattern)
+    assert len(rows) == sum(len(block.rows) for block in plan_group(group_spec(spec)))
+    pitch = 320 + round(spec.l_um * 1000)
+    for xs in rows:
         steps = {right - left for left, right in zip(xs, xs[1:])}
-        assert len(steps) == 1
-
-
-def test_row_without_shared_diffusion():
-    with pytest.raises(RowError, match="ABAB"):
-        assign_strips("ABAB")
+        # A diffusion break adds a strip and a gap to one step
+        assert steps <= {pitch, pitch + 320 + 270}
 
 
 # GRID
@@ -153,11 +140,11 @@ def test_unknown_kit_root():
         kit.kit_root("nokit")
 
 
-@pytest.mark.parametrize("fingers", [6, 2, 10])
-def test_fingers_not_multiple_of_four(fingers):
-    with pytest.raises(PairError, match="multiple of 4"):
+@pytest.mark.parametrize("fingers", [7, 1, 0])
+def test_odd_fingers_refused(fingers):
+    with pytest.raises(PairError, match="even count"):
         build_pair(spec(fingers=fingers))
-    with pytest.raises(PairError, match="multiple of 4"):
+    with pytest.raises(PairError, match="even count"):
         schematic(spec(fingers=fingers))
 
 

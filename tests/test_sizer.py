@@ -9,9 +9,11 @@ import pytest
 from jurna.characterise.lookup import CornerTable
 from jurna.characterise.passives import Passives
 from jurna.sizer.corners import Limits, SpecError, load_limits
-from jurna.sizer.design import STACK_SPARE
+from jurna.layout.groups import ONE_TO_ONE
+from jurna.sizer.design import STACK_SPARE, Design, check_matches
 from jurna.sizer.devices import Device, SizingError, operating_point
 from jurna.sizer.predict import BOLTZMANN, KELVIN, LoopModel, Mirror, Side, loop_crossing, supply_current
+from jurna.sizer.netlist import junctions
 from jurna.sizer.run import check, misses, run_sizer, worst
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,7 +33,7 @@ def sized():
 def sizer(*arguments, tables=TABLES, limits=LIMITS, tmp_path):
     return subprocess.run([sys.executable, "-m", "jurna.sizer", "--tables", str(tables), "--limits", str(limits),
                            "--netlist", str(tmp_path / "r2r_opamp.spice"), "--json", str(tmp_path / "sizing.json"),
-                           "--report", str(tmp_path / "sizing.md"), *arguments],
+                           "--report", str(tmp_path / "sizing.md"), "--no-pm-gate", *arguments],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -370,3 +372,29 @@ def test_off_grid_points_reach_the_report(sized):
               for devices in result["off_grid"].values() for name in devices}
     # The floating class-AB devices are squeezed at the cold corners
     assert ("sf_cold", "MPAB") in marked
+
+
+# EVEN COUNTS OF 1:1 MATCHES
+
+def test_every_one_to_one_match_is_sized_even(sized):
+    design = sized[0]
+    for match in ONE_TO_ONE:
+        counts = [design[name].fingers for name in match]
+        assert len(set(counts)) == 1 and counts[0] % 2 == 0, match
+
+
+@pytest.mark.parametrize("odd", ["MP3", "MP4"])
+def test_an_odd_count_in_a_one_to_one_match_is_refused(odd):
+    design = Design()
+    for name in ("MP3", "MP4"):
+        design.add(Device(name, "pfet_01v8", "tn1", "x1", "VDD", "VDD", 1.0, 157, "summing mirror"))
+    other = "MP4" if odd == "MP3" else "MP3"
+    design[other].fingers = 158
+    design[odd].fingers = 157
+    check_matches(design, [["MP3", "MP4"]])
+    design[other].fingers = 157
+    with pytest.raises(SizingError, match="MP3 has 157 fingers, an odd count in its 1:1 match with MP4"):
+        check_matches(design, [["MP3", "MP4"]])
+    # The netlist's junction areas refuse it too, before any line is written
+    with pytest.raises(SizingError, match="MP3 has 157 fingers"):
+        junctions(design)

@@ -29,15 +29,15 @@ class HarnessError(RuntimeError):
 def fingers(scale):
     def change(match):
         count = round(int(match[2]) * scale)
-        return f"{match[1]} mult={count} m={count}"
+        return f"{match[1]} mult={count} m={count}{match[3]}"
     return change
 
 
 MUTANTS = {
     "pullup_gate_on_nsw": (r"(?m)^(XMS2A \S+) VSS ", r"\1 nsw "),
-    "vsw_sink_half": (r"(?m)^(XMFVSW .*?) mult=(\d+) m=\2$", fingers(0.5)),
-    "vsw_sink_double": (r"(?m)^(XMFVSW .*?) mult=(\d+) m=\2$", fingers(2)),
-    "vsw_sink_eight": (r"(?m)^(XMFVSW .*?) mult=(\d+) m=\2$", fingers(8)),
+    "vsw_sink_half": (r"(?m)^(XMFVSW .*?) mult=(\d+) m=\2( AD=\S+ AS=\S+ PD=\S+ PS=\S+)$", fingers(0.5)),
+    "vsw_sink_double": (r"(?m)^(XMFVSW .*?) mult=(\d+) m=\2( AD=\S+ AS=\S+ PD=\S+ PS=\S+)$", fingers(2)),
+    "vsw_sink_eight": (r"(?m)^(XMFVSW .*?) mult=(\d+) m=\2( AD=\S+ AS=\S+ PD=\S+ PS=\S+)$", fingers(8)),
     "mirror_removed": (r"(?m)^XMNM2 .*\n", ""),
 }
 
@@ -182,14 +182,25 @@ def test_a_row_misses_on_the_surviving_mutant(tmp_path, name, runs):
 # cmsweep holds the output at mid-supply. With out_frac the same deck holds
 # it elsewhere, and a follower whose output sits at 1.3 V has less margin.
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss bench:cmsweep_output_at_mid_supply: with the output held at 1.3 V the phase margin at ff_hot "
-    "is 51.8 deg against the pm row's 55"))
-def test_the_phase_margin_holds_with_the_output_at_1_3_v():
+def output_at_1_3_v():
     done = subprocess.run(["signoff", "sim", str(PROJECT.relative_to(ROOT)), "cmsweep", "--corner", "ff_hot",
                            "--schematic", "--at", "out_frac=0.8667"], cwd=ROOT, capture_output=True, text=True)
     values = figures(done, "cmsweep", "ff_hot out_frac=0.8667")
-    if "pm_min_deg" not in values:
+    if "pm_min_deg" not in values or "gain_min_db" not in values:
         raise HarnessError(done.stdout + done.stderr)
+    return values
+
+
+def test_the_phase_margin_holds_with_the_output_at_1_3_v():
+    values = output_at_1_3_v()
     limit = next(row["min"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "pm")
     assert values["pm_min_deg"] >= limit, values
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss bench:cmsweep_output_at_mid_supply: with the output held at 1.3 V the gain at ff_hot is "
+    "68.0 dB against the gain row's 75"))
+def test_the_gain_holds_with_the_output_at_1_3_v():
+    values = output_at_1_3_v()
+    limit = next(row["min"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "gain")
+    assert values["gain_min_db"] >= limit, values

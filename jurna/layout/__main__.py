@@ -5,7 +5,9 @@ import tomllib
 from pathlib import Path
 
 from ..kit import KitError
-from .pair import PairError, PairSpec, write_pair
+from .group import GroupError, write_group
+from .groups import group_specs, match_table
+from .pair import PairSpec, write_pair
 
 
 def load_pairs(path):
@@ -16,23 +18,44 @@ def load_pairs(path):
         try:
             data = json.loads(path.read_text())["pairs"]
         except KeyError:
-            raise PairError(f"{path} has no pairs: run make netlist") from None
+            raise GroupError(f"{path} has no pairs: run make netlist") from None
     else:
         data = tomllib.loads(path.read_text())
     return [PairSpec(name=name, **values) for name, values in data.items()]
 
 
+def load_groups(path):
+    path = Path(path)
+    try:
+        devices = json.loads(path.read_text())["devices"]
+    except (KeyError, json.JSONDecodeError):
+        raise GroupError(f"{path} holds no devices: run make netlist") from None
+    return group_specs(devices)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jurna.layout")
     parser.add_argument("--pairs", default="build/sizing.json")
+    parser.add_argument("--groups", help="sizing.json whose matched groups are drawn too")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--netlist", default="build/netlist")
+    parser.add_argument("--matches", help="where to write the layout check's matches, from --groups")
     args = parser.parse_args(argv)
     try:
         for spec in load_pairs(args.pairs):
             gds, spice = write_pair(spec, args.gds, args.netlist)
             print(f"{spec.name}: {gds} {spice}")
-    except (KitError, PairError, TypeError, OSError, ValueError) as error:
+        for spec in load_groups(args.groups) if args.groups else []:
+            gds, spice = write_group(spec, args.gds, args.netlist)
+            print(f"{spec.name}: {gds} {spice}")
+        if args.matches:
+            if not args.groups:
+                raise GroupError("--matches needs --groups")
+            data = json.loads(Path(args.groups).read_text())
+            Path(args.matches).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.matches).write_text(json.dumps(match_table(data["devices"], data["pairs"]), indent=1) + "\n")
+            print(f"matches: {args.matches}")
+    except (KitError, GroupError, TypeError, OSError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,33 @@ CENTROID_LIMIT_NM = 5
 
 class CheckError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class DeviceKey:
+    kind: str                 # NMOS or PMOS
+    gate: str
+    diffusions: frozenset     # one or two net names
+
+    def __post_init__(self):
+        if self.kind not in ("NMOS", "PMOS"):
+            raise CheckError(f"device kind {self.kind!r} is neither NMOS nor PMOS")
+        if not isinstance(self.gate, str) or not self.gate:
+            raise CheckError(f"gate net {self.gate!r} is not a net name")
+        if isinstance(self.diffusions, str):
+            raise CheckError(f"diffusions {self.diffusions!r} must be one or two net names, "
+                             "not a string")
+        try:
+            names = frozenset(self.diffusions)
+        except TypeError:
+            names = frozenset()
+        if not 1 <= len(names) <= 2 or not all(isinstance(n, str) and n for n in names):
+            raise CheckError(f"diffusions {self.diffusions!r} must be one or two net names")
+        object.__setattr__(self, "diffusions", names)
+
+    def __str__(self):
+        sides = " and ".join(sorted(self.diffusions))
+        return f"{self.kind}, gate {self.gate}, diffusions {sides}"
 
 
 @dataclass
@@ -29,13 +57,20 @@ class Finger:
     def dummy(self):
         return self.gate == self.source == self.drain
 
+    @property
+    def key(self):
+        return DeviceKey(self.kind, self.gate, frozenset((self.source, self.drain)))
+
 
 @dataclass
 class Result:
     cell: str
     failures: list = field(default_factory=list)
-    offsets: dict = field(default_factory=dict)     # gate net pair -> (dx, dy) in nm
-    centroids: dict = field(default_factory=dict)   # gate net -> (x, y) in nm
+    # A pair's offset is keyed (A, B) and holds A - B, a match's is keyed
+    # (first, other) and holds other - first, each as its failure text reads.
+    offsets: dict = field(default_factory=dict)     # name pair -> (dx, dy) in nm
+    centroids: dict = field(default_factory=dict)   # gate net or device -> (x, y) in nm
+    matches: list = None                            # device names of each match
 
     @property
     def worst_offset(self):
@@ -135,10 +170,10 @@ def extract(layout, top):
                   for _ in circuit.each_device())
     if devices != len(fingers):
         raise CheckError(f"{devices} devices extracted against {len(fingers)} gate shapes")
-    rings = {name: flat(layout, top, spec).merged() for name, spec in
-             (("tap", ly.TAP), ("li", ly.LI), ("met1", ly.MET1), ("nsdm", ly.NSDM),
-              ("psdm", ly.PSDM))}
-    return fingers, rings
+    layers = {name: flat(layout, top, spec).merged() for name, spec in
+              (("tap", ly.TAP), ("li", ly.LI), ("met1", ly.MET1), ("nsdm", ly.NSDM),
+               ("psdm", ly.PSDM), ("nwell", ly.NWELL))}
+    return fingers, layers
 
 
 def flat(layout, top, spec):
@@ -174,19 +209,65 @@ def centroid(polygon):
 
 # JUDGEMENT
 
-def check_gds(path):
+def check_gds(path, matches=None):
     layout, top = load(path)
+    return judge(layout, top, matches)
+
+
+def judge(layout, top, matches=None):
     result = Result(top.name)
-    fingers, rings = extract(layout, top)
+    if matches is not None:
+        check_matches(matches)
+        result.matches = [list(match) for match in matches]
+    fingers, layers = extract(layout, top)
     if not fingers:
         result.failures.append("no transistor found")
         return result
 
+    if matches is None:
+        if not pair_centroids(fingers, result):
+            return result
+    else:
+        match_centroids(fingers, matches, result)
+
+    rings = tap_rings(layers)
+    end_dummies(fingers, rings, result)
+    guard_rings(fingers, rings, layers, result)
+    return result
+
+
+def check_matches(matches):
+    if not isinstance(matches, list):
+        raise CheckError(f"matches must be a list, not {type(matches).__name__}")
+    for match in matches:
+        if not isinstance(match, dict) or len(match) < 2:
+            raise CheckError(f"a match needs two or more named devices, got {match!r}")
+        seen = {}
+        for name, key in match.items():
+            if not isinstance(name, str) or not name:
+                raise CheckError(f"device name {name!r} is not a name")
+            if not isinstance(key, DeviceKey):
+                raise CheckError(f"{name} is given as {key!r}, not as a DeviceKey")
+            if key in seen:
+                raise CheckError(f"{seen[key]} and {name} name the same device ({key})")
+            seen[key] = name
+
+
+def gate_centroid(fingers):
+    area = sum(f.area for f in fingers)
+    return (sum(f.area * f.centre[0] for f in fingers) / area,
+            sum(f.area * f.centre[1] for f in fingers) / area)
+
+
+def over_limit(dx, dy):
+    return abs(dx) > CENTROID_LIMIT_NM or abs(dy) > CENTROID_LIMIT_NM
+
+
+def pair_centroids(fingers, result):
     kinds = {finger.kind for finger in fingers}
     if len(kinds) != 1:
         result.failures.append(f"one pair holds one device type, found {sorted(kinds)}")
-        return result
-    kind = kinds.pop()
+        return False
 
     # Sides by gate net
     sides = {}
@@ -196,11 +277,9 @@ def check_gds(path):
     if len(sides) != 2:
         result.failures.append(f"expected two gate nets in the pair, found {len(sides)}: "
                                f"{', '.join(sorted(sides))}")
-        return result
+        return False
     for net, members in sides.items():
-        area = sum(f.area for f in members)
-        result.centroids[net] = (sum(f.area * f.centre[0] for f in members) / area,
-                                 sum(f.area * f.centre[1] for f in members) / area)
+        result.centroids[net] = gate_centroid(members)
     first, second = sorted(sides)
     areas = [sum(f.area for f in sides[net]) for net in (first, second)]
     if areas[0] != areas[1]:
@@ -209,35 +288,65 @@ def check_gds(path):
     dx = result.centroids[first][0] - result.centroids[second][0]
     dy = result.centroids[first][1] - result.centroids[second][1]
     result.offsets[(first, second)] = (dx, dy)
-    if abs(dx) > CENTROID_LIMIT_NM or abs(dy) > CENTROID_LIMIT_NM:
+    if over_limit(dx, dy):
         result.failures.append(f"centroid of {first} lies {dx:+.1f} nm, {dy:+.1f} nm from "
                                f"{second}, over {CENTROID_LIMIT_NM} nm")
+    return True
 
-    # Rows end in dummies
-    for number, row in enumerate(rows_of(fingers, result), start=1):
-        row.sort(key=lambda f: f.centre[0])
-        for end, finger in (("left", row[0]), ("right", row[-1])):
-            if not finger.dummy:
-                result.failures.append(f"row {number} ends without a dummy on the {end} "
-                                       f"(gate {finger.gate})")
 
-    # Guard ring
-    group = kdb.Box()
+def match_centroids(fingers, matches, result):
+    devices = {}
     for finger in fingers:
-        group += finger.box
-    implant = rings["psdm"] if kind == "NMOS" else rings["nsdm"]
-    tap = (rings["tap"] & implant).merged()
-    label = "p+ tap" if kind == "NMOS" else "n+ tap"
-    ring = [p for p in tap.each() if encloses(p, group)]
-    if not ring:
-        result.failures.append(f"guard ring ({label}) is not one closed ring around the group")
-    else:
-        ring_region = kdb.Region(ring[0])
-        for layer in ("li", "met1"):
-            over = (rings[layer] & ring_region).merged()
-            if not any(encloses(p, group) for p in over.each()):
-                result.failures.append(f"guard ring ({label}) has no closed {layer} over it")
-    return result
+        if not finger.dummy:
+            devices.setdefault(finger.key, []).append(finger)
+
+    for match in matches:
+        centres = {}
+        for name, key in match.items():
+            if key in devices:
+                centres[name] = result.centroids[name] = gate_centroid(devices[key])
+            else:
+                result.failures.append(f"{name} ({key}) is not found in the GDS"
+                                       f"{found_instead(devices, key)}")
+
+        # Offsets from the first device
+        first, *others = match
+        if first not in centres:
+            continue
+        for name in others:
+            if name not in centres:
+                continue
+            dx = centres[name][0] - centres[first][0]
+            dy = centres[name][1] - centres[first][1]
+            result.offsets[(first, name)] = (dx, dy)
+            if over_limit(dx, dy):
+                result.failures.append(f"centroid of {name} lies {dx:+.1f} nm, {dy:+.1f} nm "
+                                       f"from {first}, over {CENTROID_LIMIT_NM} nm")
+
+
+def found_instead(devices, key):
+    sides = sorted(" and ".join(sorted(other.diffusions)) for other in devices
+                   if other.kind == key.kind and other.gate == key.gate)
+    if not sides:
+        return f", no {key.kind} finger has gate {key.gate}"
+    return f", gate {key.gate} holds {key.kind} between {'; '.join(sides)}"
+
+
+def end_dummies(fingers, rings, result):
+    groups = {}
+    for finger in fingers:
+        groups.setdefault(ring_of(rings, finger.box), []).append(finger)
+    ordered = sorted(groups.values(), key=lambda group: (min(f.box.left for f in group),
+                                                          -max(f.box.top for f in group)))
+    number = 0
+    for group in ordered:
+        for row in rows_of(group, result):
+            number += 1
+            row.sort(key=lambda f: f.centre[0])
+            for end, finger in (("left", row[0]), ("right", row[-1])):
+                if not finger.dummy:
+                    result.failures.append(f"row {number} ends without a dummy on the "
+                                           f"{end} (gate {finger.gate} at {finger.box})")
 
 
 def rows_of(fingers, result):
@@ -255,36 +364,119 @@ def rows_of(fingers, result):
     return rows
 
 
-def encloses(polygon, box):
+def guard_rings(fingers, rings, layers, result):
+    # NMOS in p+ tap rings
+    p_rings = [ring for ring in rings if ring[0] == "p+ tap"]
+    held = {}
+    outside = []
+    for finger in fingers:
+        if finger.kind == "NMOS":
+            index = ring_of(p_rings, finger.box)
+            if index is None:
+                outside.append(finger)
+            else:
+                held.setdefault(index, []).append(finger)
+    if outside:
+        result.failures.append(f"guard ring (p+ tap) is not one closed ring around the group "
+                               f"({len(outside)} NMOS fingers lie outside every p+ tap ring)")
+    for index, members in held.items():
+        metal_over(p_rings[index], members, layers, result)
+
+    # PMOS in n-wells, one n+ tap ring a well
+    n_rings = [ring for ring in rings if ring[0] == "n+ tap"]
+    pmos = [finger for finger in fingers if finger.kind == "PMOS"]
+    placed = 0
+    for well in layers["nwell"].each():
+        members = [finger for finger in pmos if well.inside(finger.box.center())]
+        if not members:
+            continue
+        placed += len(members)
+        well_region = kdb.Region(well)
+        own = [ring for ring in n_rings
+               if (kdb.Region(ring[1]) - well_region).is_empty()
+               and surrounds(ring[1], members)]
+        if not own:
+            result.failures.append(f"guard ring (n+ tap) is not one closed ring around the "
+                                   f"group in the n-well at {well.bbox()} "
+                                   f"({len(members)} PMOS fingers)")
+            continue
+        inner = min(own, key=lambda ring: max(hole_around(ring[1], f.box) for f in members))
+        metal_over(inner, members, layers, result)
+    if placed != len(pmos):
+        result.failures.append(f"{len(pmos) - placed} PMOS fingers lie in no n-well")
+
+
+def tap_rings(layers):
+    rings = []
+    for label, implant in (("p+ tap", "psdm"), ("n+ tap", "nsdm")):
+        for polygon in (layers["tap"] & layers[implant]).merged().each():
+            if polygon.holes():
+                rings.append((label, polygon))
+    return rings
+
+
+def ring_of(rings, box):
+    """Index of the ring with the smallest hole around box, None if no ring holds it."""
+    best = None
+    for index, (_, polygon) in enumerate(rings):
+        area = hole_around(polygon, box)
+        if area is not None and (best is None or area < best[0]):
+            best = (area, index)
+    return None if best is None else best[1]
+
+
+def metal_over(ring, members, layers, result):
+    label, polygon = ring
+    for layer in ("li", "met1"):
+        over = (layers[layer] & kdb.Region(polygon)).merged()
+        if not any(surrounds(piece, members) for piece in over.each()):
+            result.failures.append(f"guard ring ({label}) at {polygon.bbox()} has no closed "
+                                   f"{layer} over it")
+
+
+def surrounds(polygon, fingers):
+    return all(hole_around(polygon, finger.box) is not None for finger in fingers)
+
+
+def hole_around(polygon, box):
+    areas = []
     for hole in range(polygon.holes()):
         inside = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole))))
         if (kdb.Region(box) - inside).is_empty():
-            return True
-    return False
+            areas.append(inside.area())
+    return min(areas, default=None)
 
 
 # REPORT
 
-def run(paths):
+def run(paths, matches_for=None):
+    matches_for = matches_for or {}
     lines = []
     results = []
     failed = False
     for path in paths:
         try:
-            result = check_gds(path)
+            layout, top = load(path)
+            result = judge(layout, top, matches_for.get(top.name))
         except CheckError as error:
             lines.append(f"FAIL {path}: {error}")
             failed = True
             continue
         results.append(result)
-        for (first, second), (dx, dy) in result.offsets.items():
-            lines.append(f"{result.cell}: centroid offset {first} against {second}: "
-                         f"dx {dx:+.1f} nm, dy {dy:+.1f} nm")
+        lines.extend(offset_lines(result))
         for failure in result.failures:
             lines.append(f"FAIL {result.cell}: {failure}")
         if not result.failures:
-            lines.append(f"pass {result.cell}: centroids, end dummies and guard ring")
+            lines.append(f"pass {result.cell}: {pass_scope(result)}")
         failed = failed or bool(result.failures)
+
+    # Matches given for a cell that was never checked
+    checked = {result.cell for result in results}
+    for cell in matches_for:
+        if cell not in checked:
+            lines.append(f"FAIL {cell}: matches are given but no GDS of this cell was checked")
+            failed = True
+
     if results:
         worst = max(results, key=lambda r: r.worst_offset)
         lines.append(f"worst centroid offset: {worst.worst_offset:.1f} nm in {worst.cell}")
@@ -295,12 +487,94 @@ def run(paths):
     return not failed, lines, results
 
 
+def offset_lines(result):
+    if result.matches is None:
+        return [f"{result.cell}: centroid offset {first} against {second}: "
+                f"dx {dx:+.1f} nm, dy {dy:+.1f} nm"
+                for (first, second), (dx, dy) in result.offsets.items()]
+    lines = []
+    for number, names in enumerate(result.matches, start=1):
+        first = names[0]
+        for name in names[1:]:
+            if (first, name) in result.offsets:
+                dx, dy = result.offsets[(first, name)]
+                lines.append(f"{result.cell} match {number}: centroid offset {name} against "
+                             f"{first}: dx {dx:+.1f} nm, dy {dy:+.1f} nm")
+    return lines
+
+
+def pass_scope(result):
+    if result.matches is None:
+        return "centroids, end dummies and guard ring"
+    count = len(result.matches)
+    matched = {0: "no matches", 1: "centroids of 1 match"}.get(
+        count, f"centroids of {count} matches")
+    return f"{matched}, end dummies and guard rings"
+
+
+def read_matches(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such matches file")
+    try:
+        data = json.loads(path.read_bytes(), object_pairs_hook=unique_keys)
+    except (ValueError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: cannot be read as JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise CheckError(f"{path}: expected an object from cell name to its matches")
+
+    matches_for = {}
+    for cell, matches in data.items():
+        if not isinstance(matches, list):
+            raise CheckError(f"{path}: the matches of {cell} are not a list")
+        matches_for[cell] = []
+        for match in matches:
+            if not isinstance(match, dict):
+                raise CheckError(f"{path}: a match of {cell} is not an object of devices")
+            keys = {}
+            for name, spec in match.items():
+                try:
+                    keys[name] = device_key(spec)
+                except CheckError as error:
+                    raise CheckError(f"{path}: {cell} {name}: {error}") from None
+            matches_for[cell].append(keys)
+        try:
+            check_matches(matches_for[cell])
+        except CheckError as error:
+            raise CheckError(f"{path}: {cell}: {error}") from None
+    return matches_for
+
+
+def device_key(spec):
+    if not isinstance(spec, dict) or set(spec) != {"kind", "gate", "diffusions"}:
+        raise CheckError(f"expected kind, gate and diffusions, got {spec!r}")
+    diffusions = spec["diffusions"]
+    if not isinstance(diffusions, list) or not 1 <= len(diffusions) <= 2:
+        raise CheckError(f"diffusions must be a list of one or two nets, got {diffusions!r}")
+    return DeviceKey(spec["kind"], spec["gate"], diffusions)
+
+
+def unique_keys(pairs):
+    data = {}
+    for key, value in pairs:
+        if key in data:
+            raise ValueError(f"{key!r} is given twice")
+        data[key] = value
+    return data
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jurna.layout.check")
     parser.add_argument("gds", nargs="*")
+    parser.add_argument("--matches", help="JSON file from cell name to its matches")
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    ok, lines, _ = run(args.gds)
+    try:
+        matches_for = read_matches(args.matches) if args.matches else None
+    except CheckError as error:
+        ok, lines = False, [f"FAIL {error}", "LAYOUT CHECK FAIL"]
+    else:
+        ok, lines, _ = run(args.gds, matches_for)
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.report:

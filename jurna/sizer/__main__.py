@@ -7,14 +7,77 @@ from ..characterise.passives import PassiveError, Passives
 from ..characterise.run import run_name
 from ..characterise.tables import TableError
 from ..kit import KitError, kit_root
+from ..layout.group import GroupError
+from ..layout.schematics import write_cell_schematics
 from .corners import SpecError, load_limits, read_toml
 from .devices import SizingError
 from .netlist import write_netlist
+from .pmgate import PmGate, SignoffBench
 from .report import summary, write_json, write_report
 from .design import STACK_SPARE
-from .run import check, run_sizer
+from .run import check, predict_all, run_sizer
 
-ERRORS = (SpecError, SizingError, TableError, PassiveError, LookupRangeError, KitError, OSError)
+ERRORS = (SpecError, SizingError, TableError, PassiveError, LookupRangeError, KitError, GroupError, OSError)
+
+
+def title(header):
+    return f"r2r_opamp: written by jurna.sizer in the run {header['run']}"
+
+
+def signoff_netlist(config):
+    """The amplifier's schematic where the signoff configuration reads it."""
+    pattern = read_toml(config).get("library", {}).get("schematic")
+    if not isinstance(pattern, str):
+        raise SpecError(f"{config} names no schematic in [library]")
+    return Path(pattern.replace("{cell}", "r2r_opamp"))
+
+
+def progress(bench):
+    def say(line):
+        times = ", ".join(f"{corner} {seconds:.1f} s" for corner, seconds in bench.seconds.items())
+        print(f"pm gate: {line} (signoff sim {times})")
+    return say
+
+
+def finish_netlist(data, design, results, limits, header, paths, predict, gate=None):
+    """Writes the pair schematics beside the netlist just written and runs
+    the phase margin gate, which rewrites the netlist and sizing.json after
+    each added cell, and the report at the end. A stop removes the netlist
+    and sizing.json. Returns the final results."""
+    netlist, sizing, report = map(Path, paths)
+
+    def rewrite(design, results):
+        data = summary(design, results, limits)
+        data["run"] = header
+        data["pm_gate"] = gate.data()
+        write_json(sizing, data)
+        write_netlist(design, netlist, title(header))
+
+    def repredict(design):
+        nonlocal results
+        results = predict(design)
+        check(results, limits, STACK_SPARE)
+        return results
+
+    try:
+        write_cell_schematics(data, netlist.parent)
+        if gate is None:
+            return results
+        gate.run(design, results, repredict, rewrite)
+        rewrite(design, results)
+    except SizingError as error:
+        for path in (netlist, sizing):
+            path.unlink(missing_ok=True)
+        write_report(report, design, results, limits, header, stopped=str(error),
+                     pm_gate=gate.data() if gate else None)
+        raise
+    except BaseException:
+        # The report of the netlist before the gate goes too, so that it is not read as this run's outcome
+        for path in (netlist, sizing, report):
+            path.unlink(missing_ok=True)
+        raise
+    write_report(report, design, results, limits, header, pm_gate=gate.data())
+    return results
 
 
 def main(argv=None):
@@ -26,8 +89,19 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/netlist/r2r_opamp.spice")
     parser.add_argument("--json", default="build/sizing.json")
     parser.add_argument("--report", default="build/reports/sizing.md")
+    parser.add_argument("--signoff", default="signoff/r2r_opamp.toml", help="configuration that the gate simulates")
+    parser.add_argument("--no-pm-gate", action="store_true",
+                        help="skip the simulated phase margin gate, for unit tests that do not simulate")
     args = parser.parse_args(argv)
     try:
+        gate = None
+        if not args.no_pm_gate:
+            simulated = signoff_netlist(args.signoff)
+            if Path(args.netlist).resolve() != simulated.resolve():
+                raise SpecError(f"the phase margin gate simulates {simulated}, which signoff reads, not "
+                                f"{args.netlist}; write there or give --no-pm-gate")
+            bench = SignoffBench(args.signoff, netlist=simulated)
+            gate = PmGate(bench, say=progress(bench))
         spec = read_toml(args.spec)
         limits = load_limits(args.limits)
         kit_root(args.kit or "sky130")
@@ -50,8 +124,11 @@ def main(argv=None):
         write_report(args.report, design, results, limits, header)
         data = summary(design, results, limits)
         data["run"] = header
+        data["pm_gate"] = None
         write_json(args.json, data)
-        write_netlist(design, args.netlist, f"r2r_opamp: written by jurna.sizer in the run {header['run']}")
+        write_netlist(design, args.netlist, title(header))
+        finish_netlist(data, design, results, limits, header, (args.netlist, args.json, args.report),
+                       lambda design: predict_all(design, tables, passives, limits), gate)
     except ERRORS as error:
         print(f"sizer: {error}", file=sys.stderr)
         return 1

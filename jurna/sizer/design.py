@@ -131,6 +131,25 @@ def _even4(count):
     return max(4, 4 * math.ceil(count / 4))
 
 
+def _even(count):
+    """Finger count of one device of a 1:1 match. Two odd counts cannot
+    share a gate centroid in any rectangle of fingers."""
+    return max(2, 2 * math.ceil(count / 2))
+
+
+def check_matches(design, matches):
+    """Refuses an odd finger count in a 1:1 match, naming the device."""
+    for match in matches:
+        members = [design.devices[name] for name in match if name in design.devices]
+        counts = {device.fingers for device in members}
+        if len(members) == len(match) and len(counts) == 1:
+            odd = [device for device in members if device.fingers % 2]
+            if odd:
+                raise SizingError(f"{odd[0].name} has {odd[0].fingers} fingers, an odd count in its 1:1 match "
+                                  f"with {', '.join(name for name in match if name != odd[0].name)}, so the two "
+                                  "cannot share a centroid")
+
+
 def size(tables, passives, spec, corners):
     """Sizes at tt and 27 C, chosen once. Every other corner is predicted
     with them (predict.py)."""
@@ -175,7 +194,7 @@ def size(tables, passives, spec, corners):
     design.add(_nmos("MN1", "tn2", "INP", "sn", "VSS", PAIR_N_L, pair_n, "N pair, INP"))
     design.add(_nmos("MN2", "tn1", "INN", "sn", "VSS", PAIR_N_L, pair_n, "N pair, INN"))
     design.add(_pmos("MPS", "nsw", "vsw", "sp", "sp", PAIR_P_L, pair_p, "current switch"))
-    mirror = max(1, round(tail / MIRROR_DENSITY / FINGER_W_UM))
+    mirror = _even(round(tail / MIRROR_DENSITY / FINGER_W_UM))
     design.add(_nmos("MNM1", "nsw", "nsw", "VSS", "VSS", MIRROR_L, mirror, "switch mirror diode"))
     design.add(_nmos("MNM2", "sn", "nsw", "VSS", "VSS", MIRROR_L, mirror, "switch mirror output"))
 
@@ -185,9 +204,9 @@ def size(tables, passives, spec, corners):
     bottom = BOTTOM_UNITS * UNIT
     most = bottom + tail / 2             # top current with the N pair on
     middle = bottom - tail / 4           # cascode current halfway between the pair states
-    top_fingers = max(1, round(most / TOP_DENSITY / FINGER_W_UM))
-    cascode_p = max(1, round(middle / CASCODE_DENSITY["p"] / FINGER_W_UM))
-    cascode_n = max(1, round(middle / CASCODE_DENSITY["n"] / FINGER_W_UM))
+    top_fingers = _even(round(most / TOP_DENSITY / FINGER_W_UM))
+    cascode_p = _even(round(middle / CASCODE_DENSITY["p"] / FINGER_W_UM))
+    cascode_n = _even(round(middle / CASCODE_DENSITY["n"] / FINGER_W_UM))
     design.add(_pmos("MP3", "tn1", "x1", "VDD", "VDD", TOP_L, top_fingers, "summing mirror input", TOP_MODEL))
     design.add(_pmos("MP4", "tn2", "x1", "VDD", "VDD", TOP_L, top_fingers, "summing mirror output", TOP_MODEL))
     design.add(_pmos("MP5", "x1", "vbpc", "tn1", "VDD", CASCODE_L["p"], cascode_p, "top cascode"))

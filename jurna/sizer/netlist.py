@@ -1,15 +1,28 @@
 from pathlib import Path
 
-from .devices import FINGER_W_UM
+from ..layout.group import GroupError, junction_text
+from ..layout.groups import ONE_TO_ONE, block_junctions
+from .design import check_matches, design_data
+from .devices import FINGER_W_UM, SizingError
 
 PORTS = "VDD VSS INP INN OUT"
 PAIR_DEVICES = {"pair_n": ("MN1", "MN2"), "pair_p": ("MP1", "MP2")}
 
 
-def device_line(device):
+def device_line(device, junction):
     return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.body} "
             f"sky130_fd_pr__{device.model} W={FINGER_W_UM:g} L={device.l_um:g} mult={device.fingers} "
-            f"m={device.fingers}")
+            f"m={device.fingers} {junction_text(junction)}")
+
+
+def junctions(design):
+    """AD, AS, PD and PS of every finger from the row generator's plan, so
+    that the schematic carries the junction capacitance of the layout."""
+    check_matches(design, ONE_TO_ONE)
+    try:
+        return block_junctions(design_data(design)["devices"])
+    except GroupError as error:
+        raise SizingError(f"junction areas: {error}") from None
 
 
 def pair_cells(design):
@@ -28,13 +41,14 @@ def amplifier_lines(design, title):
     """The r2r_opamp subcircuit: kit devices only, the pairs as their cells."""
     lines = [f"* {title}", f".subckt r2r_opamp {PORTS}"]
     paired = {name for names in PAIR_DEVICES.values() for name in names}
+    areas = junctions(design)
     n1, p1 = design["MN1"], design["MP1"]
     # pair ports: INP INN DP DN TAIL body
     lines.append(f"Xpair_n INP INN {n1.drain} {design['MN2'].drain} {n1.source} VSS pair_n")
     lines.append(f"Xpair_p INP INN {p1.drain} {design['MP2'].drain} {p1.source} {p1.body} pair_p")
     for device in design.devices.values():
         if device.name not in paired:
-            lines.append(device_line(device))
+            lines.append(device_line(device, areas[device.name]))
     resistor = design.resistor
     lines.append(f"X{resistor['name']} {resistor['plus']} {resistor['minus']} {resistor['body']} "
                  f"sky130_fd_pr__res_high_po W={resistor['w_um']:g} L={resistor['l_um']:g}")

@@ -56,7 +56,35 @@ def summary(design, results, limits):
     return {**design_data(design), "pairs": pair_cells(design), "predictions": corners}
 
 
-def write_report(path, design, results, limits, header, stopped=None):
+def gate_lines(gate, run):
+    if gate is None:
+        return ["The phase margin gate was not run (--no-pm-gate), so the margin was not simulated."]
+    corners = gate["corners"]
+    lines = [f"The loop model reads the phase margin high, and extraction will lower it further. The netlist of "
+             f"the run {run} is therefore simulated on the schematic (cmsweep through signoff sim) at "
+             f"{' and '.join(corners)}, and one Miller cell is added to each cascode path until the lowest "
+             f"simulated margin is at least {gate['floor_deg']:g} deg. At most {gate['extra_cells']} cells are "
+             "added. The predicted margin is the lowest over the switch states.", ""]
+    header = ["Round", "Miller cells a path"]
+    for corner in corners:
+        header += [f"{corner} predicted (deg)", f"{corner} simulated (deg)"]
+    rows = []
+    for number, entry in enumerate(gate["rounds"]):
+        row = [number, entry["count"]]
+        for corner in corners:
+            figures = entry["corners"][corner]
+            simulated = figures["simulated_pm_deg"]
+            row += [f"{figures['model_pm_deg']:.2f}", "-" if simulated is None else f"{simulated:.2f}"]
+        rows.append(row)
+    lines += _table(header, rows)
+    if any("-" in row for row in rows):
+        lines += ["", "A dash marks a corner whose simulation failed or was not reached."]
+    if gate["passed"]:
+        lines += ["", f"The netlist holds {gate['count']} Miller cells a path."]
+    return lines
+
+
+def write_report(path, design, results, limits, header, stopped=None, pm_gate=None):
     lines = ["# Sizing of r2r_opamp", "",
              f"Written by `make netlist` (jurna/sizer) in the run {header['run']}, from the tables "
              f"{', '.join(f'{process} {digest[:12]}' for process, digest in header['tables'].items())}.", ""]
@@ -108,6 +136,8 @@ def write_report(path, design, results, limits, header, stopped=None):
                          f"{figure['pm_deg']:.0f}", f"{figure['output_ua']:.0f}"])
     lines += _table(["Corner", "Common mode", "gm_in (uS)", "Gain (dB)", "GBW (MHz)", "gm_in / (2 pi Cm) (MHz)",
                      "PM (deg)", "Output quiescent (uA)"], rows)
+
+    lines += ["", "## Phase margin on the schematic", ""] + gate_lines(pm_gate, header["run"])
 
     lines += ["", "## Stack budget", "",
               "Spare voltage of each stack at every corner. Every stack must keep 50 mV.", ""]

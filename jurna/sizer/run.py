@@ -1,6 +1,7 @@
 import math
 
-from .design import CAP_SIDE_UM, size
+from ..layout.groups import ONE_TO_ONE
+from .design import CAP_SIDE_UM, check_matches, size
 from .devices import SizingError
 from .predict import STATES, CornerModel, supply_current
 
@@ -122,6 +123,7 @@ def stack_misses(results, spare):
 
 def run_sizer(tables, passives, limits, vdd):
     design = size(tables, passives, {"vdd": vdd}, limits.corners)
+    check_matches(design, ONE_TO_ONE)
     choose_miller(design, tables, passives, limits)
     results = predict_all(design, tables, passives, limits)
     return design, results

@@ -150,7 +150,7 @@ def contact(canvas, spec, x, y):
     canvas.box(spec, x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2)
 
 
-def draw_ring(canvas, inner, gap, gap_layers):
+def draw_ring(canvas, inner, gap, gap_layers, implant=ly.PSDM):
     x1, y1, x2, y2 = inner
     sides = {
         "bottom": (x1 - RING_W, y1 - RING_W, x2 + RING_W, y1),
@@ -167,4 +167,4 @@ def draw_ring(canvas, inner, gap, gap_layers):
                 continue
             canvas.box(spec, a, b, c, d)
         if not (side == gap and "tap" in gap_layers):
-            canvas.box(ly.PSDM, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)
+            canvas.box(implant, a - IMPLANT, b - IMPLANT, c + IMPLANT, d + IMPLANT)

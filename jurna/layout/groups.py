@@ -1,0 +1,87 @@
+from .group import DeviceSpec, GroupError, GroupSpec, device_junctions
+from .pair import PairSpec, group_spec as pair_group
+
+# GROUPS OF R2R_OPAMP
+# Device order sets the sections: a group's first match takes its middle rows
+PAIRS = {"pair_n": ("MN1", "MN2"), "pair_p": ("MP1", "MP2")}
+GROUPS = {
+    "tail": ["MPT", "MPS"],
+    "switch_mirror": ["MNM1", "MNM2"],
+    "sum_top": ["MP3", "MP4", "MP5", "MP6"],
+    "sum_bottom": ["MN3", "MN4", "MN5", "MN6"],
+}
+MATCHES = {
+    "switch_mirror": [["MNM1", "MNM2"]],
+    "sum_top": [["MP3", "MP4"], ["MP5", "MP6"]],
+    "sum_bottom": [["MN3", "MN4"], ["MN5", "MN6"]],
+}
+ONE_TO_ONE = [list(pair) for pair in PAIRS.values()] + [match for matches in MATCHES.values() for match in matches]
+
+
+def device_spec(name, entry):
+    try:
+        return DeviceSpec(name, str(entry["model"]), float(entry["l_um"]), entry["fingers"], str(entry["drain"]),
+                          str(entry["gate"]), str(entry["source"]), str(entry["body"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise GroupError(f"device {name} is garbled in the sizing data ({type(error).__name__} {error})") from None
+
+
+def group_specs(devices, kit="sky130"):
+    """Every drawn group but the pairs, from sizing.json's devices."""
+    specs = []
+    for group, names in GROUPS.items():
+        missing = [name for name in names if name not in devices]
+        if missing:
+            raise GroupError(f"group {group}: the sizing data has no {', '.join(missing)}")
+        specs.append(GroupSpec(group, [device_spec(name, devices[name]) for name in names],
+                               MATCHES.get(group, []), None, kit))
+    return specs
+
+
+def pair_specs(pairs):
+    return [PairSpec(name=name, **values) for name, values in pairs.items()]
+
+
+def block_junctions(devices, kit="sky130"):
+    """AD, AS, PD and PS of one finger of every device of the block. A
+    device of a drawn group takes them from its group's rows, and any other
+    from a row of its own as the row generator would draw it."""
+    found = {}
+    grouped = set()
+    for spec in group_specs(devices, kit):
+        found.update(device_junctions(spec))
+        grouped |= {device.name for device in spec.devices}
+    for cell, names in PAIRS.items():
+        grouped |= set(names)
+        first = device_spec(names[0], devices[names[0]])
+        spec = pair_group(PairSpec(cell, first.model, first.l_um, first.fingers, first.body, kit=kit))
+        values = device_junctions(spec)
+        found[names[0]], found[names[1]] = values["A"], values["B"]
+    for name, entry in devices.items():
+        if name not in grouped:
+            alone = GroupSpec(name, [device_spec(name, entry)], [], None, kit)
+            found[name] = device_junctions(alone, planned=True)[name]
+    return found
+
+
+# MATCHES FOR THE LAYOUT CHECK
+def match_table(devices, pairs):
+    """Each drawn cell's matches as the layout check reads them: a device
+    is named by its kind, its gate net and its diffusion nets in the cell.
+    The pairs' devices are named by their gates."""
+    table = {}
+    for spec in pair_specs(pairs):
+        kind = "PMOS" if spec.device.startswith("pfet") else "NMOS"
+        table[spec.name] = [{"INP": {"kind": kind, "gate": "INP", "diffusions": ["DP", "TAIL"]},
+                             "INN": {"kind": kind, "gate": "INN", "diffusions": ["DN", "TAIL"]}}]
+    for spec in group_specs(devices):
+        entries = []
+        for match in spec.matches:
+            entry = {}
+            for name in match:
+                device = spec.device(name)
+                entry[name] = {"kind": "PMOS" if device.pmos else "NMOS", "gate": device.gate,
+                               "diffusions": sorted({device.drain, device.source})}
+            entries.append(entry)
+        table[spec.name] = entries
+    return table

@@ -2,7 +2,7 @@
 
 Jurna sizes and lays out a rail-to-rail CMOS operational amplifier (`r2r_opamp`) on SKY130 from a written specification. It characterises the kit's transistors into gm/ID tables, sizes the amplifier with a noise budget traced to each device, draws the layout with its own generators and router, and hands the result to `signoff` for DRC, LVS, extraction and re-simulation.
 
-The transistor tables and their width check are built (`doc/characterisation.md`, `doc/width_check.md`). The first cells are the two low-threshold input pairs, `pair_n` (nfet_01v8_lvt) and `pair_p` (pfet_01v8_lvt), whose sizes the sizer writes into `build/sizing.json`. The sizer (`doc/sizer.md`) writes the netlist of the whole amplifier, which `signoff run` simulates with the benches of `benches/` (`doc/benches.md`) until the block is laid out. The prediction check (`doc/prediction_check.md`) predicts the design of `build/sizing.json` again from the tables and compares its GBW, noise and each device's share of the noise with those simulations. The mirror generator, the router and the hand-over views are not built yet. Each open item stands as a row in `signoff/pending`.
+The transistor tables and their width check are built (`doc/characterisation.md`, `doc/width_check.md`). The row generator (`doc/layout.md`) draws the matched groups from the sizes that the sizer writes into `build/sizing.json`: the input pairs `pair_n` and `pair_p`, the `tail`, the `switch_mirror` and the two halves of the summing stage, `sum_top` and `sum_bottom`. Each group is a cell of `signoff/r2r_opamp.toml`, signed off alone in DRC, LVS and extraction. The sizer (`doc/sizer.md`) writes the netlist of the whole amplifier, which `signoff run` simulates with the benches of `benches/` (`doc/benches.md`) until the block is laid out. The prediction check (`doc/prediction_check.md`) predicts the design of `build/sizing.json` again from the tables and compares its GBW, noise and each device's share of the noise with those simulations. The remaining groups, the router and the hand-over views are not built yet. Each open item stands as a row in `signoff/pending`.
 
 ## Set-up
 
@@ -33,15 +33,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 | `make tables` | one ngspice run per process corner, five at once, writing `build/tables/PROCESS.parquet`, the width check's wide devices in `build/tables/width/PROCESS.parquet`, `build/tables/passives.parquet` and `build/reports/characterisation.md`, then printing the size of each table and of `build/tables`. A corner's raw ngspice files are removed once its tables are written, and kept when it fails |
 | `make widthcheck` | the W = 2 um tables against 10 um devices, report in `build/reports/width_check.md`. It fails when a miss is not listed in `signoff/pending` |
 | `make lengthcheck` | the tt table's prediction lookup at one length inside every interval between tabled lengths against single-device simulations, report in `build/reports/length_check.md`. It fails when a miss is not listed in `signoff/pending` |
-| `make netlist` | the sizer: `build/reports/sizing.md` always, and `build/netlist/r2r_opamp.spice` with `build/sizing.json` only when every predicted row is met (otherwise it stops and names the row) |
+| `make netlist` | the sizer: `build/reports/sizing.md` always, and `build/netlist/r2r_opamp.spice` with `build/sizing.json` and the groups' schematics only when every predicted row is met (otherwise it stops and names the row). It then simulates cmsweep on the schematic at ff_hot and ff_cold through `signoff sim` and adds Miller cells, up to four, until the simulated phase margin is at least 60 deg at both, or stops and removes the netlist |
 | `make bench-tables` | the table deck against one ngspice run per sweep, report in `build/reports/bench_tables.md` (a benchmark, not run by `make test`) |
 | `make crosscheck` | every stored quantity of the tt table against a second simulation, report in `build/reports/crosscheck.md` |
-| `make layout` | writes `build/gds/CELL.gds` and the schematic `build/netlist/CELL.spice` of every generated cell, with the sizes of `build/sizing.json` |
-| `make layout-check` | the project's layout check on every built pair (centroids, end dummies, guard rings), report in `build/reports/layout_check.txt` |
+| `make layout` | writes `build/gds/CELL.gds` and the schematic `build/netlist/CELL.spice` of every generated group, with the sizes of `build/sizing.json`, and the layout check's matches in `build/gds/matches.json` |
+| `make layout-check` | the project's layout check on every built group (centroids of every match, end dummies, guard rings), report in `build/reports/layout_check.txt` |
 | `make signoff` | `signoff run signoff/r2r_opamp.toml`, report in `build/signoff/r2r_opamp/report.json` |
 | `make sizer` | the sizer again from the built tables, without remaking them (used by the planted faults) |
 | `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`) and the step bench through `signoff sim` at tt, ss_hot and ff_cold (`build/reports/step.md`) |
 | `make check-prediction-tt` | the noise_shares, cmsweep and noise benches through `signoff sim` at tt, then the prediction check on them alone (used by the planted faults of the prediction) |
+| `make junction-study` | cmsweep at every corner on the netlist with and without its junction areas (AD, AS, PD, PS), into `build/reports/junction_study.md` (not run by `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples at tt and the cmsweep bench at 5 mV steps at every corner, into `build/reports/mc/` (not run by `make test`) |
 | `make crossings` | every bench of a binding row at the corners of `signoff/crossings.toml`, with the passives against the transistors, into `build/reports/crossings/` (not run by `make test`) |
 
