@@ -1,6 +1,6 @@
 PYTHON ?= python3
 TIMED = scripts/timed
-GROUPS = pair_n pair_p tail switch_mirror sum_top sum_bottom
+GROUPS = pair_n pair_p tail switch_mirror sum_top sum_bottom class_ab output bias decap
 GDS = $(GROUPS:%=build/gds/%.gds)
 PROCESSES = tt ss ff sf fs
 TABLES = $(PROCESSES:%=build/tables/%.parquet)

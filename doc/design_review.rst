@@ -121,7 +121,7 @@ The plan's layout review found five faults of the whole-block layout, its extrac
    * - P3
      - Two matched groups cannot meet the 5 nm centroid check
      - ``tests/test_sizer.py::test_an_odd_count_in_a_one_to_one_match_is_refused`` and ``test_every_one_to_one_match_is_sized_even``. ``tests/test_group.py::test_every_pattern_shares_its_centroids``, ``test_centroid_of_one_row_by_hand`` and ``test_odd_counts_of_a_match_are_refused``. ``make layout-check`` on every drawn group
-     - the sizer rounds MP3 and MP4 to 158 fingers, MP5 and MP6 to 112, and refuses an odd count in a 1:1 match with the device named. The layout check reads a centroid offset of 0.0 nm in both axes for the pairs, MNM1/MNM2, MP3/MP4, MP5/MP6, MN3/MN4 and MN5/MN6 (``doc/layout.md``). The MB1:MB2 ratio is drawn with the bias group, which is not built yet
+     - the sizer rounds MP3 and MP4 to 158 fingers, MP5 and MP6 to 112, and refuses an odd count in a 1:1 match with the device named. The layout check reads a centroid offset of 0.0 nm in both axes for the pairs, MNM1/MNM2, MP3/MP4, MP5/MP6, MN3/MN4, MN5/MN6, MB3/MB4 and the MB1:MB2 ratio, which is drawn as three rows of 1:4 (``doc/layout.md``, ``tests/test_bias_groups.py::test_the_ratio_pattern_centroids_by_hand``)
    * - P4
      - Routing beside the MIM arrays fails DRC
      - not built yet: the router and the MIM arrays

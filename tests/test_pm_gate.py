@@ -407,7 +407,8 @@ def test_the_pair_schematics_follow_the_sizing(sized, tmp_path):
     data = summary(sized.design, sized.results, sized.limits)
     written = write_cell_schematics(data, tmp_path / "netlist")
     assert [path.name for path in written] == ["pair_n.spice", "pair_p.spice", "tail.spice", "switch_mirror.spice",
-                                               "sum_top.spice", "sum_bottom.spice"]
+                                               "sum_top.spice", "sum_bottom.spice", "class_ab.spice", "output.spice",
+                                               "bias.spice", "decap.spice"]
     for name, values in data["pairs"].items():
         assert (tmp_path / "netlist" / f"{name}.spice").read_text() == schematic(PairSpec(name=name, **values))
 

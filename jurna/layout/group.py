@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,10 +19,10 @@ SIDE_W = 300
 SIDE_PITCH = 440
 SIDE_OFFSET = 500         # longest row's end to the first side wire centre
 RING_MARGIN = 300
-WELL_GAP = 1500           # n-wells on different nets, over the kit's 1.27 um
+WELL_GAP = 1500           # between blocks
+NWELL_SPACE = 1270        # n-wells on different nets (nwell.2a)
 FOLD_RATIO = 4            # a block longer than this times its height is folded
 MOST_ROWS = 40
-PLANNED_MODELS = {"nfet_03v3_nvt"}
 
 
 class GroupError(ValueError):
@@ -51,6 +52,7 @@ class GroupSpec:
     matches: list = field(default_factory=list)     # lists of device names
     ports: list = None
     kit: str = "sky130"
+    packed: bool = False
 
     def device(self, name):
         for device in self.devices:
@@ -105,14 +107,14 @@ class Block:
 
 # CHECKS
 
-def check_group(spec, planned=False):
+def check_group(spec):
     if not spec.devices:
         raise GroupError(f"{spec.name}: a group needs at least one device")
     names = [device.name for device in spec.devices]
     if len(set(names)) != len(names):
         raise GroupError(f"{spec.name}: a device is named twice")
     for device in spec.devices:
-        if device.model not in MODEL_LAYERS and not (planned and device.model in PLANNED_MODELS):
+        if device.model not in MODEL_LAYERS:
             raise GroupError(f"{spec.name}: {device.name} is a {device.model}, which the row generator "
                              f"does not draw ({', '.join(MODEL_LAYERS)})")
         kit.check_length(device.model, device.l_um, FINGER_W_UM, spec.kit)
@@ -154,7 +156,7 @@ def interleave(counts, start=0):
     sequence = []
     while any(placed[name] < counts[name] for name in order):
         name = min((name for name in order if placed[name] < counts[name]),
-                   key=lambda name: ((placed[name] + 1) / counts[name], order.index(name)))
+                   key=lambda name: ((placed[name] + 0.5) / counts[name], order.index(name)))
         run = min(2, counts[name] - placed[name])
         sequence += [name] * run
         placed[name] += run
@@ -175,7 +177,7 @@ def section_patterns(counts, rows):
         per_pair = {}
         for name, count in counts.items():
             # Even counts in the turned rows keep their runs of two whole
-            each = 2 * round(count / rows / 2) if count >= rows else round(count / rows)
+            each = 2 * round(count / rows / 2) if count >= 2 * rows else round(count / rows)
             while count - 2 * pairs * each < 0:
                 each -= 1
             per_pair[name] = each
@@ -212,22 +214,26 @@ def run_share(count, rows, index):
 
 # PLANNING
 
-def plan_group(spec, planned=False):
+def plan_group(spec):
     """The blocks of a group, each folded until it is no longer than
-    FOLD_RATIO times its height. With planned, models that the generator
-    does not draw yet are planned with the same rules, for their junction
-    areas only."""
-    check_group(spec, planned)
+    FOLD_RATIO times its height."""
+    check_group(spec)
     blocks = []
     for body, pmos, sections in block_sections(spec):
         blocks.append(fold(spec, body, pmos, sections))
     return blocks
 
 
+class Packed(list):
+    """Unmatched devices of one model and L drawn one after another in
+    rows, with no symmetry asked of them."""
+
+
 def block_sections(spec):
     """One block for the NMOS and one for each PMOS body net. A match is
-    one section, and every other device a section of its own, the first
-    section taking the block's middle."""
+    one section, the first taking the block's middle. In a packed group the
+    other devices of one model and L share rows, at most two gate nets to a
+    row, below the matches. Otherwise each is a section of its own."""
     found = []
     order = []
     for device in spec.devices:
@@ -237,13 +243,26 @@ def block_sections(spec):
     for body, pmos in order:
         members = [d for d in spec.devices if d.pmos == pmos and (d.body == body or not pmos)]
         sections = []
+        packed = {}
         taken = set()
         for device in members:
             if device.name in taken:
                 continue
-            match = next((m for m in spec.matches if device.name in m), [device.name])
+            match = next((m for m in spec.matches if device.name in m), None)
+            if match is None and spec.packed:
+                packed.setdefault((device.model, device.l_um), []).append(device)
+                continue
+            match = match or [device.name]
             sections.append([spec.device(name) for name in match])
             taken |= set(match)
+        for devices in packed.values():
+            chunk = Packed()
+            for device in devices:
+                if len({d.gate for d in chunk} | {device.gate}) > 2:
+                    sections.append(chunk)
+                    chunk = Packed()
+                chunk.append(device)
+            sections.append(chunk)
         found.append((body, pmos, sections))
     return found
 
@@ -272,27 +291,65 @@ def fits(length, height):
 
 def arrange(spec, body, pmos, sections, count):
     """The block with count rows in its middle section and the next even
-    count in each outer one, or None when a section cannot be drawn
-    symmetric so."""
+    count in each outer one, and at most count rows for each packed
+    section below them, or None when a section cannot be drawn symmetric
+    so."""
     stacks = []
-    for index, section in enumerate(sections):
+    for index, section in enumerate(section for section in sections if not isinstance(section, Packed)):
         rows = count if index == 0 else count + count % 2
+        counts = [device.fingers for device in section]
+        if len(set(counts)) > 1 and math.gcd(*counts) > 1:
+            # A ratio takes one row for each unit of the ratio (3:12 as three rows of 1:4)
+            rows = math.gcd(*counts)
         patterns = section_patterns({device.name: device.fingers for device in section}, rows)
         if patterns is None:
             return None
         stacks.append(section_rows(spec, section, body, patterns))
     # Middle section in the middle, outer sections split above and below
-    ordered = list(stacks[0])
+    ordered = list(stacks[0]) if stacks else []
     for stack in stacks[1:]:
         half = len(stack) // 2
         ordered = stack[:half] + ordered + stack[half:]
-    return Block(body, pmos, ordered, place(ordered))
+    centres = place(ordered)
+    # Packed rows are folded to the width of the matched rows where there are any
+    widest = max((row.length for row in ordered), default=None)
+    for section in sections:
+        if isinstance(section, Packed):
+            rows = count
+            if widest is not None:
+                single = packed_rows(section, body, 1)[0].length
+                rows = max(rows, math.ceil(single / widest))
+            for row in packed_rows(section, body, rows):
+                low = min((centre + item.extent()[0] for item, centre in zip(ordered, centres)),
+                          default=ROW_GAP // 2)
+                centres.append(low - ROW_GAP - row.extent()[1])
+                ordered.append(row)
+    return Block(body, pmos, ordered, centres)
+
+
+def packed_rows(section, body, count):
+    """The devices' fingers one device after another, dealt into at most
+    count rows of nearly equal length."""
+    slots = [device.name for device in section for _ in range(device.fingers)]
+    rows = min(count, len(slots))
+    first = section[0]
+    geometry = RowGeometry.of(first.model, first.l_um, FINGER_W_UM)
+    terminals = {device.name: (device.drain, device.source) for device in section}
+    top = first.gate
+    found = []
+    start = 0
+    for index in range(rows):
+        end = start + len(slots) // rows + (1 if index < len(slots) % rows else 0)
+        parts = plan_row([DUMMY] + slots[start:end] + [DUMMY], terminals, body)
+        found.append(Row(parts, geometry, first.model, track_nets(parts), top, False))
+        start = end
+    return found
 
 
 def section_rows(spec, section, body, patterns):
     _, tops, middle = patterns
     first = section[0]
-    geometry = RowGeometry(l=round(first.l_um * 1000), w=round(FINGER_W_UM * 1000))
+    geometry = RowGeometry.of(first.model, first.l_um, FINGER_W_UM)
     terminals = {device.name: (device.drain, device.source) for device in section}
     gates = []
     for device in section:
@@ -369,10 +426,13 @@ def place(rows):
 
 # DRAWING
 
-def build_group(spec, blocks=None):
-    """The group's cell, its blocks stacked from top to bottom. A net of
-    more than one block leaves each block on met2 above its rows and is
-    joined on a met1 trunk right of the blocks."""
+def build_group(spec, blocks=None, well_gap=WELL_GAP):
+    """The group's cell, its blocks stacked from top to bottom, well_gap
+    apart. A net of more than one block leaves each block on met2 above its
+    rows and is joined on a met1 trunk right of the blocks."""
+    if well_gap < NWELL_SPACE:
+        raise GroupError(f"{spec.name}: blocks {well_gap} nm apart would put n-wells on different nets closer "
+                         f"than the kit's {NWELL_SPACE} nm")
     blocks = plan_group(spec) if blocks is None else blocks
     layout = ly.new_layout()
     top = ly.Canvas(layout, spec.name)
@@ -389,7 +449,7 @@ def build_group(spec, blocks=None):
         dx, dy = -ly.snap((bounds[0] + bounds[2]) // 2), y - bounds[3]
         top.cell.insert(kdb.CellInstArray(canvas.cell.cell_index(), kdb.Trans(dx, dy)))
         placed.append((bounds[2] + dx, {net: (x + dx, y_stub + dy) for net, (x, y_stub) in stubs.items()}))
-        y -= bounds[3] - bounds[1] + WELL_GAP
+        y -= bounds[3] - bounds[1] + well_gap
 
     # TRUNKS
     right = max(edge for edge, _ in placed)
@@ -511,10 +571,10 @@ def ports(spec):
 
 # SCHEMATIC AND JUNCTIONS
 
-def device_junctions(spec, planned=False):
+def device_junctions(spec):
     """AD, AS (um2) and PD, PS (um) of one finger of each device, from the
     rows as drawn."""
-    blocks = plan_group(spec, planned)
+    blocks = plan_group(spec)
     totals = {}
     for block in blocks:
         for row in block.rows:

@@ -2,20 +2,33 @@ from .group import DeviceSpec, GroupError, GroupSpec, device_junctions
 from .pair import PairSpec, group_spec as pair_group
 
 # GROUPS OF R2R_OPAMP
-# Device order sets the sections: a group's first match takes its middle rows
+# Device order sets the sections: a group's first match takes its middle
+# rows. The bias group takes every device that no other group names and
+# that is no MOS capacitor, and the decap group every MOS capacitor (drain,
+# source and body on one net, the gate on another).
 PAIRS = {"pair_n": ("MN1", "MN2"), "pair_p": ("MP1", "MP2")}
 GROUPS = {
     "tail": ["MPT", "MPS"],
     "switch_mirror": ["MNM1", "MNM2"],
     "sum_top": ["MP3", "MP4", "MP5", "MP6"],
     "sum_bottom": ["MN3", "MN4", "MN5", "MN6"],
+    "class_ab": ["MNF", "MNAB", "MPF", "MPAB"],
+    "output": ["MPO", "MNO"],
 }
+BIAS, DECAP = "bias", "decap"
 MATCHES = {
     "switch_mirror": [["MNM1", "MNM2"]],
     "sum_top": [["MP3", "MP4"], ["MP5", "MP6"]],
     "sum_bottom": [["MN3", "MN4"], ["MN5", "MN6"]],
+    BIAS: [["MB3", "MB4"]],
 }
+RATIOS = {BIAS: [["MB1", "MB2"]]}
+PACKED = {BIAS, DECAP, "class_ab", "output"}
 ONE_TO_ONE = [list(pair) for pair in PAIRS.values()] + [match for matches in MATCHES.values() for match in matches]
+
+
+def is_capacitor(entry):
+    return entry["drain"] == entry["source"] == entry["body"] != entry["gate"]
 
 
 def device_spec(name, entry):
@@ -29,13 +42,31 @@ def device_spec(name, entry):
 def group_specs(devices, kit="sky130"):
     """Every drawn group but the pairs, from sizing.json's devices."""
     specs = []
+    named = {name for names in list(GROUPS.values()) + list(PAIRS.values()) for name in names}
     for group, names in GROUPS.items():
         missing = [name for name in names if name not in devices]
         if missing:
             raise GroupError(f"group {group}: the sizing data has no {', '.join(missing)}")
-        specs.append(GroupSpec(group, [device_spec(name, devices[name]) for name in names],
-                               MATCHES.get(group, []), None, kit))
+        specs.append(spec_of(group, names, devices, kit))
+    try:
+        rest = [name for name in devices if name not in named]
+        decap = [name for name in rest if is_capacitor(devices[name])]
+    except (KeyError, TypeError) as error:
+        raise GroupError(f"the sizing data is garbled ({type(error).__name__} {error})") from None
+    matched = [name for match in MATCHES[BIAS] + RATIOS[BIAS] for name in match]
+    missing = [name for name in matched if name not in rest]
+    if missing:
+        raise GroupError(f"group {BIAS}: the sizing data has no {', '.join(missing)}")
+    bias = matched + [name for name in rest if name not in decap and name not in matched]
+    specs.append(spec_of(BIAS, bias, devices, kit))
+    if decap:
+        specs.append(spec_of(DECAP, decap, devices, kit))
     return specs
+
+
+def spec_of(group, names, devices, kit):
+    return GroupSpec(group, [device_spec(name, devices[name]) for name in names],
+                     MATCHES.get(group, []) + RATIOS.get(group, []), None, kit, group in PACKED)
 
 
 def pair_specs(pairs):
@@ -60,7 +91,7 @@ def block_junctions(devices, kit="sky130"):
     for name, entry in devices.items():
         if name not in grouped:
             alone = GroupSpec(name, [device_spec(name, entry)], [], None, kit)
-            found[name] = device_junctions(alone, planned=True)[name]
+            found[name] = device_junctions(alone)[name]
     return found
 
 

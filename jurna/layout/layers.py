@@ -22,6 +22,8 @@ MET2_PIN = (69, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
+HVI = (75, 20)            # thick oxide
+LVID = (81, 60)           # native device marker
 
 PIN_LAYERS = {MET1: (MET1_PIN, MET1_LABEL), MET2: (MET2_PIN, MET2_LABEL)}
 

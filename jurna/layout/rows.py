@@ -24,13 +24,17 @@ VIA_END = 160             # met1 or met2 past a via centre, along the wire
 DIFF_GAP = 270            # diffusion break
 DUMMY = "D"
 
-# Model layers beside diffusion, implant and well
+# Model layers beside diffusion, implant and well, each with its margin
+# around the row's diffusion
 MODEL_LAYERS = {
     "nfet_01v8": (),
-    "nfet_01v8_lvt": (ly.LVTN,),
+    "nfet_01v8_lvt": ((ly.LVTN, 180),),
     "pfet_01v8": (),
-    "pfet_01v8_lvt": (ly.LVTN,),
+    "pfet_01v8_lvt": ((ly.LVTN, 180),),
+    "nfet_03v3_nvt": ((ly.LVTN, 180), (ly.HVI, 180), (ly.LVID, 100)),
 }
+THICK = {"nfet_03v3_nvt"}     # thick oxide, whose diffusion keeps 0.3 um apart
+THICK_GAP = 300
 
 
 class RowError(ValueError):
@@ -41,6 +45,11 @@ class RowError(ValueError):
 class RowGeometry:
     l: int
     w: int
+    gap: int = DIFF_GAP
+
+    @classmethod
+    def of(cls, model, l_um, w_um):
+        return cls(l=round(l_um * 1000), w=round(w_um * 1000), gap=THICK_GAP if model in THICK else DIFF_GAP)
 
     @property
     def strip(self):
@@ -166,7 +175,7 @@ def part_width(part, geometry):
         return geometry.strip
     if isinstance(part, Gate):
         return geometry.l
-    return DIFF_GAP
+    return geometry.gap
 
 
 def breaks(parts):
@@ -224,8 +233,8 @@ def draw_row(canvas, parts, geometry, model, nets, top, tracks, x0, offset_y, fl
 
     # IMPLANTS
     box(implant, -125, -125, length + 125, g.w + 125)
-    for layer in MODEL_LAYERS[model]:
-        box(layer, -180, -180, length + 180, g.w + 180)
+    for layer, margin in MODEL_LAYERS[model]:
+        box(layer, -margin, -margin, length + margin, g.w + margin)
 
     # S/D STRIPS AND DIFFUSION
     licons = (g.w - 120 + LICON_SPACE) // (LICON + LICON_SPACE)

@@ -1,6 +1,6 @@
-# Layout generators: matched groups
+# Layout generators: transistor groups
 
-The matched groups of `r2r_opamp` are drawn by one row generator in `jurna/layout/`, from the sizes in `build/sizing.json`. Each group is a cell of `signoff/r2r_opamp.toml` with its own schematic, written by the generator from the same sizes, so DRC in both decks, LVS and extraction judge every group alone before the block uses it. The project's layout check (`make layout-check`) then reads the GDS of every group and compares the gate-area centroids of every match.
+Every transistor of `r2r_opamp` is drawn by one row generator in `jurna/layout/`, in ten groups, from the sizes in `build/sizing.json`. Each group is a cell of `signoff/r2r_opamp.toml` with its own schematic, written by the generator from the same sizes, so DRC in both decks, LVS and extraction judge every group alone before the block uses it. The project's layout check (`make layout-check`) then reads the GDS of every group and compares the gate-area centroids of every match.
 
 ## Rows
 
@@ -16,7 +16,17 @@ A row is a string of fingers of one model and L, each 2 um wide (the tabled widt
 
 A group is drawn as one block for its NMOS and one for each PMOS body net. Every block has a closed tap ring on its body net with li1 and met1 over it, P+ on VSS around NMOS and N+ around each n-well. Blocks are stacked from top to bottom, their n-wells 1.5 um apart (the kit asks 1.27 um between wells on different nets). A net that lies in two blocks leaves each block on met2 above its rows and is joined on a met1 trunk right of the blocks.
 
-Inside a block, each match is one section, and each device outside a match is a section of its own. The first section takes the middle rows, and every other section is split into equal halves above and below it.
+Inside a block, each match is one section. The first section takes the middle rows, and every other match is split into equal halves above and below it. A match of unequal counts takes one row for each unit of its ratio (MB1:MB2 at 3:12 as three rows of 1:4).
+
+Devices outside a match are drawn in one of two ways. In the tail each is a section of its own, folded like a match. In the class-AB, output, bias and decap groups they are packed: the devices of one model and L follow one another in shared rows below the matches, at most two gate nets to a row, and those rows are folded to the width of the matched rows (or, in a block without a match, by the folding rule below). Nothing is asked of their symmetry.
+
+The bias and decap groups take their devices from `build/sizing.json` and not from a list. The decap group holds every MOS capacitor (drain, source and body on one net, the gate on another), and the bias group every device that no other group names. A feeder that the sizer adds is therefore drawn in the bias group without a change to the generator (`tests/test_bias_groups.py::test_the_bias_group_draws_a_feeder_that_the_sizer_adds`).
+
+The decap devices have their gate on a bias net and their drain, source and body on VSS, so they are devices of the schematic and match in LVS. Only the dummies, whose gate is on VSS too, are dropped.
+
+## Native devices
+
+MNF, MNAB and MND2 are nfet_03v3_nvt. Magic's technology file for the kit (`sky130A.tech`, the cifinput rules of mvnnfetarea and nnfet) reads a native device where diffusion and poly lie under NSDM, LVTN, HVI (thick oxide, 75/20) and LVID (81/60), and not under PSDM. The generator draws those layers around each native row, LVTN and HVI 0.18 um past the diffusion and LVID 0.1 um, and keeps breaks in thick-oxide diffusion 0.3 um wide. `tests/test_bias_groups.py` reads the layer list from the technology file and checks that every native finger lies on exactly those layers. signoff's DRC in both decks and its LVS of the class_ab and bias groups pass on them.
 
 ## Folding
 
@@ -35,7 +45,7 @@ Every row is centred on the block's axis, so both halves of a row pair lie at mi
 
 ## The groups
 
-Sizes are those of the sizing at the commit that carries this note (`make layout`), and the areas are the figures `CELL.area_um2` of `signoff run`.
+Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.area_um2`) in the CI run of commit 6a9f48e for the first six groups, and of a local `make layout` and `signoff run --only drc,lvs,pex` on the sizing of that commit for class_ab, output, bias and decap. The sizes of this table follow from the sizing, so a later sizing changes them.
 
 | Group | Devices (fingers, L) | Rows | Size (um) | Area (um2) |
 |---|---|---|---|---|
@@ -45,6 +55,12 @@ Sizes are those of the sizing at the commit that carries this note (`make layout
 | switch_mirror | MNM1, MNM2 (16 each, 2 um) | 2 | 45.93 x 12.19 | 560 |
 | sum_top | MP3, MP4 (pfet_01v8, 158 each, 1 um), MP5, MP6 (112 each, 2 um) | 3 and 4 | 157.71 x 46.16 | 7280 |
 | sum_bottom | MN3, MN4 (42 each, 4 um), MN5, MN6 (20 each, 2 um) | 3 and 4 | 136.71 x 46.05 | 6295 |
+| class_ab | MNF, MNAB (nfet_03v3_nvt, 5 each, 0.8 um), MPF in its own well on x1 and MPAB on xp (17 each, 0.35 um) | 1, 1 and 1 | 23.52 x 26.97 | 634 |
+| output | MPO (16, 1 um), MNO (8, 0.5 um) | 2 and 1 | 18.14 x 19.64 | 356 |
+| bias | the bias core, start-up, class-AB stacks, feeders and diodes (26 devices), MPD2 in its own well on nd1 | 10, 11 and 1 | 48.64 x 140.96 | 6856 |
+| decap | MCVBNC, MCVBPC (60 each), MCVBABP, MCVBABN (40 each), all 8 um | 12 | 188.09 x 58.80 | 11060 |
+
+The ten groups hold 39,916 um2 together, against the 40,000 um2 of the stretch row area for the whole block. The Miller capacitors, the resistor and the routing channels are not counted yet.
 
 The patterns, one letter a finger from the top row down (D is a dummy, | a break):
 
@@ -53,10 +69,12 @@ The patterns, one letter a finger from the top row down (D is a dummy, | a break
 - sum_top: MP3/MP4 in three middle rows (`D33443344...D`), and MP5/MP6 in two rows above and two below (`D|55|66|55|...|D`). The cascodes share no net, so each run of two stands between breaks (118 breaks in the group).
 - sum_bottom: MN3/MN4 in three middle rows and MN5/MN6 in two rows above and two below, alike.
 - tail: MPT and MPS each fill their own block with one device.
+- bias: MB3/MB4 as `D 3 3 4 4 4 4 3 3 D` above the packed PMOS rows, and MB1:MB2 as three rows of `D|22|1|22|D` above the packed NMOS rows. The six start-up pull-ups share their diffusion in pairs, as the series stack that they are.
+- class_ab, output and decap: packed rows of one device after another.
 
 ## Pictures
 
-The pictures are rendered from the GDS of each group by `scripts/render_gds.py` (klayout's LayoutView, 1200 px wide), and committed as small views. They are written again with `python3 scripts/render_gds.py --out-dir doc/layout build/gds/*.gds` after `make layout`.
+The pictures are rendered from the GDS of each group by `scripts/render_gds.py` (klayout's LayoutView, 1200 px wide, the tall bias group 500 px), and committed as small views. They are written again with `python3 scripts/render_gds.py --out-dir doc/layout build/gds/*.gds` after `make layout`.
 
 ![pair_n](layout/pair_n.png)
 ![pair_p](layout/pair_p.png)
@@ -64,7 +82,27 @@ The pictures are rendered from the GDS of each group by `scripts/render_gds.py` 
 ![switch_mirror](layout/switch_mirror.png)
 ![sum_top](layout/sum_top.png)
 ![sum_bottom](layout/sum_bottom.png)
+![class_ab](layout/class_ab.png)
+![output](layout/output.png)
+![bias](layout/bias.png)
+![decap](layout/decap.png)
 
 ## Junction areas in the schematic
 
-The sizer's netlist gives every finger its AD, AS, PD and PS from the row plan of its group (finding P1), because the kit's subcircuits default them to zero. A strip between two gates is split between them (a dummy takes its half), and the perimeter counts the gate edges, as the kit's models ask (permod = 1). A device that no group draws yet takes them from a row of its own as the generator would draw it. `tests/test_group.py` compares one device's values with a hand calculation and the capacitance that ngspice then reports (capbd) with the same device at zero areas.
+The sizer's netlist gives every finger its AD, AS, PD and PS from the row plan of its group (finding P1), because the kit's subcircuits default them to zero. A strip between two gates is split between them (a dummy takes its half), and the perimeter counts the gate edges, as the kit's models ask (permod = 1). `tests/test_group.py` compares one device's values with a hand calculation and the capacitance that ngspice then reports (capbd) with the same device at zero areas.
+
+`make junction-study` simulates cmsweep at every corner on the schematic with and without the areas. On the netlist of commit 6a9f48e (four Miller cells a path) the areas leave the gain as it was, raise GBW by 0.01 to 0.02 MHz and lower the phase margin by 0.28 to 0.68 degrees, most at ff_hot:
+
+| Corner | PM with areas (deg) | without (deg) | GBW with (MHz) | without (MHz) |
+|---|---|---|---|---|
+| tt | 70.08 | 70.60 | 2.88 | 2.86 |
+| ss_hot | 72.31 | 72.78 | 2.31 | 2.30 |
+| ss_cold | 70.72 | 71.00 | 2.22 | 2.21 |
+| ff_hot | 66.98 | 67.66 | 3.95 | 3.93 |
+| ff_cold | 67.29 | 67.63 | 3.92 | 3.90 |
+| sf_hot | 70.17 | 70.77 | 2.93 | 2.92 |
+| sf_cold | 69.20 | 69.49 | 2.82 | 2.81 |
+| fs_hot | 70.38 | 70.88 | 2.93 | 2.92 |
+| fs_cold | 69.61 | 69.90 | 2.96 | 2.95 |
+
+With three cells a path, before the phase-margin gate added the fourth, the same comparison on the working tree of that commit lowered the margin by 0.6 to 1.3 degrees (58.28 against 59.42 degrees at ff_hot).

@@ -90,6 +90,19 @@ The swing, startup, offset and step benches found three faults of the netlist of
 
 cmsweep holds the output at mid-supply, so its phase margin did not cover a follower at 0.5 V. It now also fails a common mode whose loop gain rises above 0 dB again past the crossing.
 
+## Phase-margin gate
+
+The loop model reads the phase margin 4.4 to 6.8 degrees above the schematic, and extraction lowers it further. `make netlist` therefore ends by simulating cmsweep on the schematic at ff_hot and ff_cold through `signoff sim --schematic`, and adds one Miller cell to each cascode path until the lower simulated margin is at least 60 degrees, in at most four rounds. A design that still misses is not written, and the message gives each round's figures. The schematic carries the junction areas of the row generator (`doc/layout.md`).
+
+In the CI run of commit 6a9f48e the gate added one cell:
+
+| Miller cells a path | ff_hot model (deg) | ff_hot simulated (deg) | ff_cold model (deg) | ff_cold simulated (deg) |
+|---|---|---|---|---|
+| 3 | 65.11 | 58.31 | 64.03 | 58.88 |
+| 4 | 72.25 | 66.98 | 71.72 | 67.29 |
+
+With four cells the lowest GBW on the schematic is 2.22 MHz at ss_cold against the limit of 2 MHz, from 2.85 MHz with three, and the sizer's prediction is 2.36 MHz at ss_hot against its own target of 1.25 times the limit. With the output held at 1.3 V the margin at ff_hot rose from 51.8 to 60.6 degrees. The gain there is still 68.0 dB against the row's 75, which stays listed as `bench:cmsweep_output_at_mid_supply`.
+
 ## Survivors of a random draw
 
 Twelve structural mutations of the sized netlist of commit 0a52047 (seed 20261225) were run against the rows on the schematic, and four passed every row. Each was then run on every bench at the nine corners and at the four corners of `signoff/crossings.toml`, with decks of its own where a bench did not show what matters.
