@@ -1,7 +1,8 @@
 PYTHON ?= python3
 TIMED = scripts/timed
-GROUPS = pair_n pair_p tail switch_mirror sum_top sum_bottom class_ab output bias decap
-GDS = $(GROUPS:%=build/gds/%.gds)
+GROUPS = pair_n pair_p tail switch_mirror sum_top sum_bottom class_ab output bias decap miller r1
+# The layout check reads transistors only, so it leaves out the passives
+CHECKED = $(filter-out miller r1,$(GROUPS))
 PROCESSES = tt ss ff sf fs
 TABLES = $(PROCESSES:%=build/tables/%.parquet)
 WIDTH_TABLES = $(PROCESSES:%=build/tables/width/%.parquet)
@@ -13,10 +14,10 @@ CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.
 # share the cores at once
 TABLE_JOBS ?= 5
 
-.PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout layout-check signoff \
+.PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout floorplan layout-check signoff \
 	noise-shares check-prediction check-prediction-tt step report crossings junction-study mc test clean
 
-all: tables widthcheck lengthcheck netlist layout
+all: tables widthcheck lengthcheck netlist layout floorplan
 
 tables:
 	$(MAKE) -j$(TABLE_JOBS) tables-corners
@@ -71,11 +72,18 @@ crosscheck:
 # sizer or the tables behind it.
 layout:
 	test -f build/sizing.json || $(MAKE) netlist
-	$(PYTHON) -m jurna.layout --pairs build/sizing.json --groups build/sizing.json --gds build/gds --netlist build/netlist \
-		--matches build/gds/matches.json
+	$(PYTHON) -m jurna.layout --pairs build/sizing.json --groups build/sizing.json --capacitors build/sizing.json \
+		--gds build/gds --netlist build/netlist --matches build/gds/matches.json
+
+# The groups placed on the router's grid with the met4 rails and the pins,
+# not a sign-off cell
+floorplan:
+	$(PYTHON) -m jurna.layout.floorplan --sizing build/sizing.json --gds build/gds \
+		--out build/gds/r2r_opamp_placed.gds --report build/reports/placement.md
+	$(PYTHON) scripts/render_gds.py build/gds/r2r_opamp_placed.gds build/reports/r2r_opamp_placed.png --width 1200
 
 layout-check:
-	$(PYTHON) -m jurna.layout.check $(GDS) --matches build/gds/matches.json --report build/reports/layout_check.txt
+	$(PYTHON) -m jurna.layout.check $(CHECKED:%=build/gds/%.gds) --matches build/gds/matches.json --report build/reports/layout_check.txt
 
 signoff:
 	signoff run signoff/r2r_opamp.toml
@@ -150,6 +158,7 @@ test:
 	$(TIMED) lengthcheck $(MAKE) lengthcheck
 	$(TIMED) netlist $(MAKE) netlist
 	$(TIMED) layout $(MAKE) layout
+	$(TIMED) floorplan $(MAKE) floorplan
 	$(TIMED) pytest $(PYTHON) -m pytest -q tests
 	$(TIMED) layout-check $(MAKE) layout-check
 	$(TIMED) signoff $(MAKE) signoff

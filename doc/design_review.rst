@@ -112,20 +112,20 @@ The plan's layout review found five faults of the whole-block layout, its extrac
      - Result
    * - P1
      - No guard for the phase margin against the capacitance that extraction adds
-     - ``tests/test_pm_gate.py::test_the_simulated_margin_not_the_model_gates_the_netlist``, ``test_60_deg_passes_and_59_99_fails``, ``test_the_lower_corner_decides_in_either_order``, ``test_a_design_still_missing_after_the_last_round_writes_nothing`` and ``test_the_real_gate_at_ff_hot``. ``tests/test_group.py::test_junction_areas_by_hand`` and ``test_ngspice_sees_the_junction_capacitance`` for the netlist's AD, AS, PD and PS. ``make junction-study`` (cmsweep at nine corners with and without the areas). The loop model's wiring estimate is not built yet
+     - ``tests/test_pm_gate.py::test_the_simulated_margin_not_the_model_gates_the_netlist``, ``test_60_deg_passes_and_59_99_fails``, ``test_the_lower_corner_decides_in_either_order``, ``test_a_design_still_missing_after_the_last_round_writes_nothing`` and ``test_the_real_gate_at_ff_hot``. ``tests/test_group.py::test_junction_areas_by_hand`` and ``test_ngspice_sees_the_junction_capacitance`` for the netlist's AD, AS, PD and PS. ``make junction-study`` (cmsweep at nine corners with and without the areas). ``tests/test_floorplan.py::test_half_perimeter_of_two_groups_by_hand`` and ``test_met2_capacitance_by_hand`` for the wiring estimate, which the sizer takes on its loop model's nodes before it sizes again
      - the gate of ``make netlist`` read 58.31 deg at ff_hot and 58.88 deg at ff_cold on the schematic with junction areas and 3 Miller cells a path, against 65.11 and 64.03 deg from the loop model, added a fourth cell and then read 66.98 and 67.29 deg (``doc/sizer.md``). With 4 cells the junction areas lower the margin by 0.28 to 0.68 deg and raise GBW by 0.01 to 0.02 MHz, and leave the gain as it was (``doc/layout.md``). The margin on the extracted block is not measured yet, because the block is not laid out
    * - P2
      - A segmented resistor simulates above the schematic's one resistor
-     - not built yet: R1 is one res_high_po in the netlist until the resistor generator draws its segments
-     - open
+     - ``tests/test_resistor.py::test_the_segments_simulate_their_heads_above_one_resistor`` (13 segments against one instance of their length in one ngspice run, against the model card), ``test_the_segments_give_the_target_resistance_at_tt`` and ``test_the_netlist_writes_the_segments``. signoff's LVS of the cell r1
+     - the netlist writes R1 as the 13 segments of 18.825 um that are drawn, and the sizer solves the bias with 13 heads. The segments read 3,334.7 Ohm above one instance, 12 x (221.0 + 56.9) Ohm from the model card. R1 at tt is 59,974 Ohm and the core current 1.000 uA predicted and 0.991 uA on the schematic, as before the split. Without the heads in the sizing, the drawn segments would have read 63.3 kOhm and run the core at 0.93 uA (``doc/sizer.md``). The core current of the extracted block is not measured yet, because the block is not routed
    * - P3
      - Two matched groups cannot meet the 5 nm centroid check
      - ``tests/test_sizer.py::test_an_odd_count_in_a_one_to_one_match_is_refused`` and ``test_every_one_to_one_match_is_sized_even``. ``tests/test_group.py::test_every_pattern_shares_its_centroids``, ``test_centroid_of_one_row_by_hand`` and ``test_odd_counts_of_a_match_are_refused``. ``make layout-check`` on every drawn group
      - the sizer rounds MP3 and MP4 to 158 fingers, MP5 and MP6 to 112, and refuses an odd count in a 1:1 match with the device named. The layout check reads a centroid offset of 0.0 nm in both axes for the pairs, MNM1/MNM2, MP3/MP4, MP5/MP6, MN3/MN4, MN5/MN6, MB3/MB4 and the MB1:MB2 ratio, which is drawn as three rows of 1:4 (``doc/layout.md``, ``tests/test_bias_groups.py::test_the_ratio_pattern_centroids_by_hand``)
    * - P4
      - Routing beside the MIM arrays fails DRC
-     - not built yet: the router and the MIM arrays
-     - open
+     - ``tests/test_mim.py::test_a_clearance_one_step_inside_the_kit_is_refused``, ``test_the_kit_clearance_is_accepted``, ``test_every_unit_shares_one_plate_on_out`` and ``test_no_via3_lies_near_another_capm``. signoff's DRC of the cell miller in both decks
+     - the miller cell passes DRC in the KLayout deck and Magic's full rules. All ten units sit on one met3 plate on OUT, via3 keeps 0.14 um inside each capm, and the cell's boundary lies 1.2 um outside the plate, which the router will take as its met3 obstacle. A clearance of 1.195 um is refused with capm.2b named. The router and the DRC of the whole block are not built yet
    * - P5
      - Sign-off on the extracted block overruns its budget
      - not built yet: the first extracted block, timed corner by corner on 2 cores

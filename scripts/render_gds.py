@@ -73,6 +73,9 @@ STYLES = [
     Style("li1", ly.LI, 0x8a4fbf, "left_hatch"),
     Style("met1", ly.MET1, 0x2060d0, "wide_right_hatch"),
     Style("met2", ly.MET2, 0xe08a10, "wide_left_hatch"),
+    Style("met3", ly.MET3, 0x30a0a0, "wide_right_hatch"),
+    Style("capm", ly.CAPM, 0xb03080, "hollow"),
+    Style("met4", ly.MET4, 0x606060, "left_hatch"),
 ]
 
 VIEW_CONFIG = {

@@ -408,7 +408,7 @@ def test_the_pair_schematics_follow_the_sizing(sized, tmp_path):
     written = write_cell_schematics(data, tmp_path / "netlist")
     assert [path.name for path in written] == ["pair_n.spice", "pair_p.spice", "tail.spice", "switch_mirror.spice",
                                                "sum_top.spice", "sum_bottom.spice", "class_ab.spice", "output.spice",
-                                               "bias.spice", "decap.spice"]
+                                               "bias.spice", "decap.spice", "r1.spice", "miller.spice"]
     for name, values in data["pairs"].items():
         assert (tmp_path / "netlist" / f"{name}.spice").read_text() == schematic(PairSpec(name=name, **values))
 

@@ -7,7 +7,9 @@ from pathlib import Path
 from ..kit import KitError
 from .group import GroupError, write_group
 from .groups import group_specs, match_table
+from .mim import array_spec, write_array
 from .pair import PairSpec, write_pair
+from .resistor import resistor_spec, write_resistor
 
 
 def load_pairs(path):
@@ -33,12 +35,31 @@ def load_groups(path):
     return group_specs(devices)
 
 
+def load_capacitors(path):
+    path = Path(path)
+    try:
+        entries = json.loads(path.read_text())["capacitors"]
+    except (KeyError, json.JSONDecodeError):
+        raise GroupError(f"{path} holds no capacitors: run make netlist") from None
+    return array_spec(entries)
+
+
+def load_resistor(path):
+    path = Path(path)
+    try:
+        entry = json.loads(path.read_text())["resistor"]
+    except (KeyError, json.JSONDecodeError):
+        raise GroupError(f"{path} holds no resistor: run make netlist") from None
+    return resistor_spec(entry)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jurna.layout")
     parser.add_argument("--pairs", default="build/sizing.json")
-    parser.add_argument("--groups", help="sizing.json whose matched groups are drawn too")
+    parser.add_argument("--groups", help="sizing.json whose matched groups and resistor are drawn too")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--netlist", default="build/netlist")
+    parser.add_argument("--capacitors", help="sizing.json whose capacitors are drawn as the Miller array")
     parser.add_argument("--matches", help="where to write the layout check's matches, from --groups")
     args = parser.parse_args(argv)
     try:
@@ -48,6 +69,14 @@ def main(argv=None):
         for spec in load_groups(args.groups) if args.groups else []:
             gds, spice = write_group(spec, args.gds, args.netlist)
             print(f"{spec.name}: {gds} {spice}")
+        if args.capacitors:
+            spec = load_capacitors(args.capacitors)
+            gds, spice = write_array(spec, args.gds, args.netlist)
+            print(f"{spec.name}: {gds} {spice}")
+        if args.groups:
+            spec = load_resistor(args.groups)
+            gds, spice = write_resistor(spec, args.gds, args.netlist)
+            print(f"{spec.cell}: {gds} {spice}")
         if args.matches:
             if not args.groups:
                 raise GroupError("--matches needs --groups")

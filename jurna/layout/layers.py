@@ -7,6 +7,7 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)       # poly resistor body, contact edge to contact edge
 LICON = (66, 44)
 NPC = (95, 20)
 LI = (67, 20)
@@ -19,13 +20,24 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
+CAPM = (89, 44)           # MIM top plate over met3
 NSDM = (93, 44)
 PSDM = (94, 20)
+RPM = (86, 20)            # P+ poly resistor implant
 LVTN = (125, 44)
 HVI = (75, 20)            # thick oxide
 LVID = (81, 60)           # native device marker
+BOUNDARY = (235, 4)
 
-PIN_LAYERS = {MET1: (MET1_PIN, MET1_LABEL), MET2: (MET2_PIN, MET2_LABEL)}
+PIN_LAYERS = {MET1: (MET1_PIN, MET1_LABEL), MET2: (MET2_PIN, MET2_LABEL), MET3: (MET3_PIN, MET3_LABEL),
+              MET4: (MET4_PIN, MET4_LABEL)}
 
 
 class Canvas:
@@ -52,6 +64,11 @@ class Canvas:
         self.box(pin_layer, x1, y1, x2, y2)
         centre = kdb.Trans(snap((x1 + x2) // 2), snap((y1 + y2) // 2))
         self.cell.shapes(self.layer(label_layer)).insert(kdb.Text(name, centre))
+
+    def label(self, spec, name, x, y):
+        """A net name on a wire, with no pin."""
+        _, label_layer = PIN_LAYERS[spec]
+        self.cell.shapes(self.layer(label_layer)).insert(kdb.Text(name, kdb.Trans(snap(x), snap(y))))
 
 
 def snap(value):

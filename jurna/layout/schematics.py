@@ -2,7 +2,9 @@ from pathlib import Path
 
 from .group import GroupError, schematic as group_schematic
 from .groups import group_specs
+from .mim import array_spec, schematic as array_schematic
 from .pair import PairError, PairSpec, schematic
+from .resistor import resistor_spec, schematic as resistor_schematic
 
 
 def write_cell_schematics(data, folder):
@@ -29,4 +31,12 @@ def write_cell_schematics(data, folder):
         path = folder / f"{spec.name}.spice"
         path.write_text(group_schematic(spec))
         written.append(path)
+    resistor = resistor_spec(data.get("resistor"))
+    path = folder / f"{resistor.cell}.spice"
+    path.write_text(resistor_schematic(resistor))
+    written.append(path)
+    array = array_spec(data.get("capacitors"))
+    path = folder / f"{array.name}.spice"
+    path.write_text(array_schematic(array))
+    written.append(path)
     return written

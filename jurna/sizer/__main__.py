@@ -7,17 +7,19 @@ from ..characterise.passives import PassiveError, Passives
 from ..characterise.run import run_name
 from ..characterise.tables import TableError
 from ..kit import KitError, kit_root
+from ..layout.floorplan import FloorplanError, estimate
 from ..layout.group import GroupError
 from ..layout.schematics import write_cell_schematics
 from .corners import SpecError, load_limits, read_toml
 from .devices import SizingError
-from .netlist import write_netlist
+from .netlist import pair_cells, write_netlist
 from .pmgate import PmGate, SignoffBench
 from .report import summary, write_json, write_report
-from .design import STACK_SPARE
-from .run import check, predict_all, run_sizer
+from .design import STACK_SPARE, design_data
+from .run import check, choose_miller, predict_all, run_sizer
 
-ERRORS = (SpecError, SizingError, TableError, PassiveError, LookupRangeError, KitError, GroupError, OSError)
+ERRORS = (SpecError, SizingError, TableError, PassiveError, LookupRangeError, KitError, GroupError, FloorplanError,
+          OSError)
 
 
 def title(header):
@@ -80,6 +82,22 @@ def finish_netlist(data, design, results, limits, header, paths, predict, gate=N
     return results
 
 
+def with_wiring(design, results, tables, passives, limits):
+    """The sizing once more with the floorplan's wiring estimate on the loop
+    model's nodes: the Miller count is chosen again and every corner
+    predicted again."""
+    try:
+        _, design.wiring = estimate({**design_data(design), "pairs": pair_cells(design)})
+    except (FloorplanError, GroupError, KitError) as error:
+        raise SizingError(f"wiring estimate: {error}") from None
+    choose_miller(design, tables, passives, limits)
+    again = predict_all(design, tables, passives, limits)
+    design.wiring_effect = {corner: {"gbw_mhz": (results[corner]["gbw_mhz"], again[corner]["gbw_mhz"]),
+                                     "pm_deg": (results[corner]["pm_deg"], again[corner]["pm_deg"])}
+                            for corner in results}
+    return again
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jurna.sizer")
     parser.add_argument("--spec", default="specs/r2r_opamp.toml")
@@ -90,6 +108,8 @@ def main(argv=None):
     parser.add_argument("--json", default="build/sizing.json")
     parser.add_argument("--report", default="build/reports/sizing.md")
     parser.add_argument("--signoff", default="signoff/r2r_opamp.toml", help="configuration that the gate simulates")
+    parser.add_argument("--no-wiring", action="store_true",
+                        help="skip the floorplan's wiring estimate, for unit tests of the first sizing")
     parser.add_argument("--no-pm-gate", action="store_true",
                         help="skip the simulated phase margin gate, for unit tests that do not simulate")
     args = parser.parse_args(argv)
@@ -112,6 +132,8 @@ def main(argv=None):
         passives = Passives.load(Path(args.tables) / "passives.parquet")
         vdd = limits.corners[0].vdd
         design, results = run_sizer(tables, passives, limits, vdd)
+        if not args.no_wiring:
+            results = with_wiring(design, results, tables, passives, limits)
         header = {"run": run_name("make netlist"),
                   "tables": {process: table.header.get("model_hash", "?") for process, table in tables.items()}}
         try:

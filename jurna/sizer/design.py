@@ -2,6 +2,8 @@ import itertools
 import math
 from dataclasses import dataclass, field
 
+from ..layout.group import GroupError
+from ..layout.resistor import ResistorSpec, drawn_size, resistor_spec
 from .devices import (FINGER_W_UM, N_LVT, N_STD, NATIVE, P_LVT, P_STD, Device, SizingError, core_currents,
                       core_resistance, operating_point)
 
@@ -47,6 +49,8 @@ class Design:
     units: dict = field(default_factory=dict)        # device -> bias units it carries at tt
     diodes: dict = field(default_factory=dict)       # bias net -> its diode stack
     feeders: dict = field(default_factory=dict)      # bias net -> the mirror that feeds it
+    wiring: dict = field(default_factory=dict)       # net -> the floorplan's wiring estimate, F
+    wiring_effect: dict = field(default_factory=dict)  # corner -> predictions without and with the estimate
 
     def add(self, device, units=None):
         if device.name in self.devices:
@@ -76,6 +80,7 @@ def design_data(design):
         "resistor": dict(design.resistor),
         "capacitor": dict(design.capacitor),
         "capacitors": [dict(capacitor) for capacitor in design.capacitors],
+        "wiring": dict(design.wiring),
     }
 
 
@@ -105,9 +110,16 @@ def design_from_data(data, source="sizing.json"):
             design.units[name] = units
         design.diodes = {net: list(names) for net, names in part("diodes", dict).items()}
         design.feeders = dict(part("feeders", dict))
-        design.resistor = dict(part("resistor", dict))
+        design.resistor = checked_resistor(part("resistor", dict), source)
         design.capacitor = dict(part("capacitor", dict))
         design.capacitors = [dict(capacitor) for capacitor in part("capacitors", list)]
+        # A sizing written before the wiring estimate carries none
+        wiring = data.get("wiring", {})
+        if not isinstance(wiring, dict) or not all(
+                isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                and value >= 0 for value in wiring.values()):
+            raise SizingError(f"{source}: the wiring estimate is garbled")
+        design.wiring = {str(net): float(value) for net, value in wiring.items()}
     except (KeyError, TypeError, ValueError) as error:
         if isinstance(error, SizingError):
             raise
@@ -166,12 +178,7 @@ def size(tables, passives, spec, corners):
     design.add(_pmos("MB3", "vbp", "vbp", "VDD", "VDD", SOURCE_L["p"], PER_UNIT["p"], "bias core PMOS diode"), 1)
     design.add(_pmos("MB4", "vbn", "vbp", "VDD", "VDD", SOURCE_L["p"], PER_UNIT["p"], "bias core PMOS mirror"), 1)
     resistance = core_resistance(table, design.devices, UNIT, vdd, temp)
-    # The tabled resistance is its heads plus a sheet part that grows with L
-    head = passives.resistance("nom", temp, RESISTOR_W, 0.0)
-    per_um = passives.resistance("nom", temp, RESISTOR_W, 1.0) - head
-    length = (resistance - head) / per_um
-    design.resistor = {"name": "R1", "plus": "nr", "minus": "VSS", "body": "VSS", "w_um": RESISTOR_W,
-                       "l_um": round(length, 2), "ohms_tt": resistance}
+    design.resistor = split_resistor(passives, resistance, temp)
 
     # START-UP
     # The pull-up is a series stack of long PMOS devices with their gates at
@@ -289,7 +296,53 @@ def size(tables, passives, spec, corners):
     return design
 
 
-RESISTOR_W = 1.41
+# CORE RESISTOR
+RESISTOR = {"name": "R1", "plus": "nr", "minus": "VSS", "body": "VSS", "w_um": 1.41}
+MOST_SEGMENTS = 40
+SEGMENT_GRID_UM = 0.005
+
+
+def segment_length(passives, ohms, temp):
+    """L of one segment of ohms at tt. Every instance of the kit's
+    resistor carries its own head, which the tabled resistance holds."""
+    head = passives.resistance("nom", temp, RESISTOR["w_um"], 0.0)
+    per_um = passives.resistance("nom", temp, RESISTOR["w_um"], 1.0) - head
+    return round((ohms - head) / per_um / SEGMENT_GRID_UM) * SEGMENT_GRID_UM
+
+
+def split_resistor(passives, resistance, temp):
+    """R1 as equal straight segments in series, as many as draw the
+    nearest square group. A bent body would be read 2 W longer for each
+    bend, so the layout draws straight segments, and each brings a head."""
+    best = None
+    for count in range(1, MOST_SEGMENTS + 1):
+        length = segment_length(passives, resistance / count, temp)
+        if length <= 0:
+            break
+        width, height = drawn_size(ResistorSpec(**RESISTOR, l_um=length, segments=count))
+        skew = abs(math.log(width / height))
+        if best is None or skew < best[0]:
+            best = (skew, count, length)
+    if best is None:
+        raise SizingError(f"R1 of {resistance:.0f} Ohm is shorter than one head of res_high_po")
+    _, count, length = best
+    return {**RESISTOR, "l_um": length, "segments": count, "ohms_tt": resistance}
+
+
+def resistor_ohms(passives, res_corner, temp, resistor):
+    """R1 at a resistor corner and temperature, every segment with its head."""
+    return resistor["segments"] * passives.resistance(res_corner, temp, resistor["w_um"], resistor["l_um"])
+
+
+def checked_resistor(entry, source="sizing.json"):
+    try:
+        resistor_spec(entry)
+    except GroupError as error:
+        raise SizingError(f"{source}: {error}") from None
+    ohms = entry.get("ohms_tt")
+    if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not (math.isfinite(ohms) and ohms > 0):
+        raise SizingError(f"{source}: the resistor entry is garbled: ohms_tt = {ohms!r}")
+    return dict(entry)
 
 
 def startup_stack_nets():
@@ -311,7 +364,7 @@ def bias_windows(tables, passives, design, corners, vdd):
     for corner in corners:
         table = tables[corner.process]
         temp = corner.temp
-        resistance = passives.resistance(corner.res, temp, design.resistor["w_um"], design.resistor["l_um"])
+        resistance = resistor_ohms(passives, corner.res, temp, design.resistor)
         unit_n, unit_p = core_currents(table, design.devices, resistance, vdd, temp)
         windows.setdefault("unit", {})[corner.name] = (unit_n, unit_p)
         tail = TAIL_UNITS * unit_p

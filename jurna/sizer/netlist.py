@@ -2,6 +2,7 @@ from pathlib import Path
 
 from ..layout.group import GroupError, junction_text
 from ..layout.groups import ONE_TO_ONE, block_junctions
+from ..layout.resistor import resistor_spec, segment_lines
 from .design import check_matches, design_data
 from .devices import FINGER_W_UM, SizingError
 
@@ -49,11 +50,14 @@ def amplifier_lines(design, title):
     for device in design.devices.values():
         if device.name not in paired:
             lines.append(device_line(device, areas[device.name]))
-    resistor = design.resistor
-    lines.append(f"X{resistor['name']} {resistor['plus']} {resistor['minus']} {resistor['body']} "
-                 f"sky130_fd_pr__res_high_po W={resistor['w_um']:g} L={resistor['l_um']:g}")
+    try:
+        lines += segment_lines(resistor_spec(design.resistor))
+    except GroupError as error:
+        raise SizingError(str(error)) from None
+    # The summing node comes first because LVS reads the first terminal as the top plate (capm), which the
+    # Miller array puts on the summing node. The kit's model is symmetric, so the simulation does not change.
     for capacitor in design.capacitors:
-        lines.append(f"X{capacitor['name']} {capacitor['top']} {capacitor['bottom']} sky130_fd_pr__cap_mim_m3_1 "
+        lines.append(f"X{capacitor['name']} {capacitor['bottom']} {capacitor['top']} sky130_fd_pr__cap_mim_m3_1 "
                      f"W={capacitor['w_um']:g} L={capacitor['l_um']:g} m={capacitor['count']}")
     lines.append(".ends r2r_opamp")
     return lines

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .design import STARTUP_STACK, diode_drop, switch_margins
+from .design import STARTUP_STACK, diode_drop, resistor_ohms, switch_margins
 from .devices import SizingError, core_currents, diode_point, operating_point
 
 BOLTZMANN = 1.380649e-23
@@ -52,15 +52,19 @@ class CornerModel:
         self.corner = corner
         self.temp = corner.temp
         self.vdd = corner.vdd
-        self.resistance = passives.resistance(corner.res, corner.temp, design.resistor["w_um"],
-                                              design.resistor["l_um"])
+        self.resistance = resistor_ohms(passives, corner.res, corner.temp, design.resistor)
         self.capacitance = capacitance
         self.gate_capacitance = gate_capacitance        # from the output to each output gate
+        self.wiring = dict(getattr(design, "wiring", {}) or {})
         self.unit_n, self.unit_p = core_currents(table, design.devices, self.resistance, self.vdd, self.temp)
         self.points = {}
         self.off_grid = {}
         self._diodes = {}
         self._solve_bias()
+
+    def wire(self, net):
+        """The floorplan's estimate of a net's wiring capacitance, F."""
+        return self.wiring.get(net, 0.0)
 
     def op(self, name, current, vds, vsb):
         return operating_point(self.table, self.design[name], current, vds, vsb, self.temp)
@@ -272,26 +276,31 @@ class CornerModel:
         gm_n = pair_n["gm"] if pair_n else 0.0
         mpo, mno = points["MPO"], points["MNO"]
 
+        wire = self.wire
+
         def side(source, cascode, pair, miller):
-            """A cascode's source node: its current source, the pair's drain and a Miller capacitor."""
+            """A cascode's source node: its current source, the pair's drain, its wire and a Miller capacitor."""
             return Side(points[cascode], points[source]["gds"] + (pair["gds"] if pair else 0.0),
-                        points[source]["cdd"] + points[cascode]["cgg"] + (pair["cdd"] if pair else 0.0), miller)
+                        points[source]["cdd"] + points[cascode]["cgg"] + (pair["cdd"] if pair else 0.0)
+                        + wire(self.design[source].drain), miller)
 
         loop = LoopModel(
             gm_p=gm_p, gm_n=gm_n,
             top=side("MP4", "MP6", pair_n, self.capacitance / 2),
             bottom=side("MN4", "MN6", pair_p, self.capacitance / 2),
-            gate_cap=mpo["cgg"] + mno["cgg"] + points["MP6"]["cdd"] + points["MN6"]["cdd"],
+            gate_cap=(mpo["cgg"] + mno["cgg"] + points["MP6"]["cdd"] + points["MN6"]["cdd"]
+                      + wire(self.design["MPO"].gate) + wire(self.design["MNO"].gate)),
             feedthrough=mpo["cgd"] + mno["cgd"] + 2 * self.gate_capacitance,
             gm_out=mpo["gm"] + mno["gm"],
             g_out=mpo["gds"] + mno["gds"] + 1 / self.corner.rload,
-            load=self.corner.cload + mpo["cdd"] + mno["cdd"],
+            load=self.corner.cload + mpo["cdd"] + mno["cdd"] + wire(self.design["MPO"].drain),
             mirror=Mirror(
                 top=side("MP3", "MP5", pair_n, 0.0),
                 bottom=side("MN3", "MN5", pair_p, 0.0),
                 gate=points["MP3"], copy=points["MP4"],
                 capacitance=(points["MP3"]["cgg"] + points["MP4"]["cgg"] + points["MP5"]["cdd"]
-                             + points["MN5"]["cdd"])))
+                             + points["MN5"]["cdd"] + wire(self.design["MP3"].gate)
+                             + wire(self.design["MN5"].drain))))
         gain = abs(loop.response(0.0))
         gbw, phase_margin = loop.crossing()
         return {"state": state, "gm_in": gm_p + gm_n, "gain_db": 20 * math.log10(gain), "gbw_hz": gbw,

@@ -53,7 +53,25 @@ def summary(design, results, limits):
                                "noise_100k_nv": math.sqrt(figure["noise"]["total"][1e5]) * 1e9}
                        for state, figure in result["states"].items()},
         }
-    return {**design_data(design), "pairs": pair_cells(design), "predictions": corners}
+    return {**design_data(design), "pairs": pair_cells(design), "predictions": corners,
+            "wiring_effect": dict(design.wiring_effect)}
+
+
+def wiring_lines(design):
+    if not design.wiring:
+        return ["The sizing carries no wiring estimate."]
+    lines = ["Each net between groups carries a met2 wire as long as the half-perimeter of the group centres "
+             "that it joins in the floorplan. The loop model takes these on its nodes, and the Miller count and "
+             "the predictions are made again with them once.", ""]
+    lines += _table(["Net", "Wiring (fF)"], [[net, f"{value * 1e15:.2f}"] for net, value in
+                                             sorted(design.wiring.items(), key=lambda item: -item[1])])
+    if design.wiring_effect:
+        lines += ["", "Lowest GBW and phase margin over the switch states, without and with the estimate:", ""]
+        lines += _table(["Corner", "GBW without (MHz)", "GBW with (MHz)", "PM without (deg)", "PM with (deg)"],
+                        [[corner, f"{effect['gbw_mhz'][0]:.3f}", f"{effect['gbw_mhz'][1]:.3f}",
+                          f"{effect['pm_deg'][0]:.2f}", f"{effect['pm_deg'][1]:.2f}"]
+                         for corner, effect in design.wiring_effect.items()])
+    return lines
 
 
 def gate_lines(gate, run):
@@ -100,8 +118,9 @@ def write_report(path, design, results, limits, header, stopped=None, pm_gate=No
     gate_names = {name for name, _ in GATE_PATHS}
     cascode = [capacitor for capacitor in design.capacitors if capacitor["name"] not in gate_names]
     gate = [capacitor for capacitor in design.capacitors if capacitor["name"] in gate_names]
-    lines += ["", f"The core resistor R1 is res_high_po, W = {resistor['w_um']:g} um and L = {resistor['l_um']:g} um "
-              f"({resistor['ohms_tt'] / 1e3:.1f} kOhm at tt). The Miller capacitors are "
+    lines += ["", f"The core resistor R1 is {resistor['segments']} straight segments of res_high_po in series, each "
+              f"W = {resistor['w_um']:g} um and L = {resistor['l_um']:g} um with its own head "
+              f"({resistor['ohms_tt'] / 1e3:.1f} kOhm together at tt). The Miller capacitors are "
               f"{len(cascode)} paths of {design.capacitor['count']} cap_mim_m3_1 cells of "
               f"{design.capacitor['w_um']:g} x {design.capacitor['l_um']:g} um to the cascode sources"
               + "".join(f", and {capacitor['name']} of {capacitor['w_um']:g} x {capacitor['l_um']:g} um to "
@@ -137,6 +156,7 @@ def write_report(path, design, results, limits, header, stopped=None, pm_gate=No
     lines += _table(["Corner", "Common mode", "gm_in (uS)", "Gain (dB)", "GBW (MHz)", "gm_in / (2 pi Cm) (MHz)",
                      "PM (deg)", "Output quiescent (uA)"], rows)
 
+    lines += ["", "## Wiring estimate", ""] + wiring_lines(design)
     lines += ["", "## Phase margin on the schematic", ""] + gate_lines(pm_gate, header["run"])
 
     lines += ["", "## Stack budget", "",

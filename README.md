@@ -2,7 +2,7 @@
 
 Jurna sizes and lays out a rail-to-rail CMOS operational amplifier (`r2r_opamp`) on SKY130 from a written specification. It characterises the kit's transistors into gm/ID tables, sizes the amplifier with a noise budget traced to each device, draws the layout with its own generators and router, and hands the result to `signoff` for DRC, LVS, extraction and re-simulation.
 
-The transistor tables and their width check are built (`doc/characterisation.md`, `doc/width_check.md`). The row generator (`doc/layout.md`) draws every transistor in ten groups from the sizes that the sizer writes into `build/sizing.json`: the input pairs `pair_n` and `pair_p`, the `tail`, the `switch_mirror`, the two halves of the summing stage `sum_top` and `sum_bottom`, `class_ab`, `output`, `bias` and `decap`. Each group is a cell of `signoff/r2r_opamp.toml`, signed off alone in DRC, LVS and extraction. The sizer (`doc/sizer.md`) writes the netlist of the whole amplifier, which `signoff run` simulates with the benches of `benches/` (`doc/benches.md`) until the block is laid out. The prediction check (`doc/prediction_check.md`) predicts the design of `build/sizing.json` again from the tables and compares its GBW, noise and each device's share of the noise with those simulations. The Miller capacitors, the resistor, the floorplan, the router and the hand-over views are not built yet. Each open item stands as a row in `signoff/pending`.
+The transistor tables and their width check are built (`doc/characterisation.md`, `doc/width_check.md`). The row generator (`doc/layout.md`) draws every transistor in ten groups from the sizes that the sizer writes into `build/sizing.json`: the input pairs `pair_n` and `pair_p`, the `tail`, the `switch_mirror`, the two halves of the summing stage `sum_top` and `sum_bottom`, `class_ab`, `output`, `bias` and `decap`. The Miller capacitors are drawn as one MIM array, the cell `miller` (`doc/miller.md`), and the core resistor as the cell `r1`, 13 straight segments in series. The floorplan places every group on the router's grid (`build/gds/r2r_opamp_placed.gds`, not a sign-off cell). Each group is a cell of `signoff/r2r_opamp.toml`, signed off alone in DRC, LVS and extraction. The sizer (`doc/sizer.md`) writes the netlist of the whole amplifier, which `signoff run` simulates with the benches of `benches/` (`doc/benches.md`) until the block is laid out. The prediction check (`doc/prediction_check.md`) predicts the design of `build/sizing.json` again from the tables and compares its GBW, noise and each device's share of the noise with those simulations. The router and the hand-over views are not built yet. Each open item stands as a row in `signoff/pending`.
 
 ## Set-up
 

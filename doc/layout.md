@@ -72,6 +72,39 @@ The patterns, one letter a finger from the top row down (D is a dummy, | a break
 - bias: MB3/MB4 as `D 3 3 4 4 4 4 3 3 D` above the packed PMOS rows, and MB1:MB2 as three rows of `D|22|1|22|D` above the packed NMOS rows. The six start-up pull-ups share their diffusion in pairs, as the series stack that they are.
 - class_ab, output and decap: packed rows of one device after another.
 
+## The core resistor
+
+The core resistor R1 is drawn by `jurna/layout/resistor.py` as the cell `r1`, from the `resistor` entry of `build/sizing.json`, with its schematic `build/netlist/r1.spice` (`.subckt r1 nr VSS`). The generator draws res_high_po from the kit's layers alone, as the cifinput rules of Magic's technology file read the device (xhrpoly and its contact xpc): poly under RPM (86/20), PSDM and NPC, with the body marked by the poly resistor layer (66/13). Magic extracts each segment with L equal to the length of that marker, so the marker runs from the inner edge of one contact slot to that of the other and is drawn at exactly the schematic's L.
+
+- A bent body that no PCell drew is read 2 W longer for each bend, so R1 is split into equal straight segments. They stand side by side, 0.48 um apart, and met1 joins them end to end in a meander.
+- Each head is 2.08 um of poly past the marker, with licon slots of 0.19 x 2 um (licon.1b, licon.1c) that are 0.52 um apart, as Magic spaces its own. Li1 and met1 cover the whole contact region, which is 2.16 um long (Magic's rule for the poly resistor contact).
+- The P+ tap ring on VSS lies 0.48 um from the poly (poly.9). RPM reaches 0.2 um past the poly, NPC 0.095 um, and PSDM fills the ring.
+- The pin nr sits on the first segment's lower head, and the last segment's free end runs into the ring in met1. The joints carry the labels r1_1 to r1_12, as in the schematic.
+
+The kit's model gives every instance its own head of 345.8312 Ohm / (W - 0.001 um + 0.1558 um), 221.0 Ohm at W = 1.41 um, and adds 0.247 um to its body. N segments of L therefore simulate (N - 1) x 277.9 Ohm above one instance of length N x L, and the sizer solves the bias with all N heads (`doc/sizer.md`). It draws the cell for each N up to 40 and takes the one whose outline is nearest square. `tests/test_resistor.py` simulates the schematic's 13 segments against one instance of their whole length in one ngspice run, and finds them 3,334.7 Ohm higher, which is 12 x (221.0 + 56.9) Ohm from the model card.
+
+| Cell | Device | Size (um) | Area (um2) |
+|---|---|---|---|
+| r1 | R1, 13 segments of res_high_po, W = 1.41 um and L = 18.825 um each | 26.12 x 25.02 | 653 |
+
+The cell holds no transistor, so the layout check leaves it out (`CHECKED` in the Makefile). signoff's LVS compares its connections but not the resistor bodies.
+
+## Floorplan
+
+`make floorplan` places every group on the router's track grid of 0.46 um and writes `build/gds/r2r_opamp_placed.gds`, which is not a sign-off cell, with the placement report `build/reports/placement.md` and a picture. The arrangement is written in `jurna/layout/floorplan.py`:
+
+- four columns from left to right: bias and r1; the tail, pair_p, pair_n and switch_mirror; sum_bottom beside pair_p and sum_top beside pair_n, whose drains they take; class_ab and the output towards OUT,
+- a band along the bottom with decap and the Miller array, which ends under the output column so that the array lies near OUT,
+- a channel between two groups as wide as a track for every net that joins them, and four more,
+- two met4 rails around the block, VSS outside and VDD inside, 4.6 um wide,
+- the pins on met4 at the edge: VDD at the top, VSS at the bottom, INP and INN on the left at the height of pair_p, OUT on the right at the height of the output.
+
+A group that overlaps another or leaves the outline stops the floorplan with both names (`tests/test_floorplan.py`).
+
+The floorplan also gives the sizer its wiring estimate. Each net that joins two or more groups is taken as a met2 wire as long as the half-perimeter of the centres of those groups, at the capacitance that Magic's default extraction style gives a 0.3 um met2 wire over the substrate (17.5 aF/um2 and 37.76 aF/um of fringe on each edge, 80.77 aF/um). The sizer builds the groups in memory, places them, and sizes again once with the estimate on its loop model's nodes (`doc/sizer.md`).
+
+![r2r_opamp placed](layout/r2r_opamp_placed.png)
+
 ## Pictures
 
 The pictures are rendered from the GDS of each group by `scripts/render_gds.py` (klayout's LayoutView, 1200 px wide, the tall bias group 500 px), and committed as small views. They are written again with `python3 scripts/render_gds.py --out-dir doc/layout build/gds/*.gds` after `make layout`.
@@ -86,6 +119,8 @@ The pictures are rendered from the GDS of each group by `scripts/render_gds.py` 
 ![output](layout/output.png)
 ![bias](layout/bias.png)
 ![decap](layout/decap.png)
+![r1](layout/r1.png)
+![miller](layout/miller.png)
 
 ## Junction areas in the schematic
 

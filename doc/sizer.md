@@ -10,7 +10,7 @@ Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um 
 
 | Part | Devices | Notes |
 |---|---|---|
-| Bias core | MB1 to MB4, R1 | Constant-gm core, K = 4, R1 on res_high_po. One unit is 1 uA at tt. |
+| Bias core | MB1 to MB4, R1 | Constant-gm core, K = 4, R1 on res_high_po as 13 straight segments in series. One unit is 1 uA at tt. |
 | Start-up | MS1, MS2A to MS2F, MS3 | Six pfet_01v8_lvt of L = 8 um in series, their gates at VSS, pull ns up with about 1 uA. While the core is dead MS1 then feeds the NMOS diode from vbp, and once the core runs MS3 sinks several times the pull-up's current and turns MS1 off. |
 | Input pairs | pair_n (MN1, MN2), pair_p (MP1, MP2), tail MPT | The P pair's well is at VDD, so its VSG grows at a common mode of 0 V, where the summing stage needs the room. |
 | Current switch | MPS, mirror MNM1 and MNM2 | MPS hands the tail to the N pair's mirror as the common mode rises. Its gate bias vsw comes from a diode stack. |
@@ -24,7 +24,9 @@ Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um 
 
 ## Sizing steps
 
-1. The core resistor gives 1 uA in the core's PMOS branch at tt from the VGS of MB1 against MB2. At every corner both branch currents are solved again from the tables and the resistor at that corner and temperature. MB4 copies MB3 at a VDS about 0.5 V higher, so the NMOS branch carries about 5% more, and every mirror takes the current of the branch whose diode it copies. The PMOS branch moves from 0.75 uA (ss_cold) to 1.42 uA (ff_hot).
+1. The core resistor gives 1 uA in the core's PMOS branch at tt from the VGS of MB1 against MB2. At every corner both branch currents are solved again from the tables and the resistor at that corner and temperature. MB4 copies MB3 at a VDS about 0.5 V higher, so the NMOS branch carries about 5% more, and every mirror takes the current of the branch whose diode it copies. The PMOS branch moves from 0.75 uA (ss_cold) to 1.43 uA (ff_hot).
+
+   R1 is drawn as N equal straight segments in series (`doc/layout.md`), and the kit's model gives every instance its own head, so R1 at every corner is N times one segment's resistance from the passives table, head included. The segment's L follows from the resistance at tt and is rounded to the 5 nm grid. N is the count whose drawn cell is nearest square. Sized as one instance of 259.21 um and then split into the 13 segments that are drawn, R1 reads 63.3 kOhm in place of 60.0, and the core runs at 0.93 uA in place of 0.99 uA on the schematic at tt (finding P2).
 2. Every other device is sized at tt by its current and a chosen current density, and the mirrors are whole numbers of fingers per unit.
 3. The three bias voltages are chosen from diode stacks of whole fingers, tabled lengths and whole units of current (for vbpc also a replica of the output PMOS below a second diode). For each candidate the sizer computes the stack's voltage at all nine corners and keeps the one deepest inside the window that keeps the summing stage and the pairs saturated (vbnc, vbpc), or that keeps the hand-over 50 mV inside the pairs' overlap with the switch wholly on at 1.5 V (vsw).
 4. The Miller capacitance is the largest whole count of unit cells per path whose predicted lowest GBW over every corner and common mode is 1.25 times the limit. The margin covers the prediction check's 15% and the dip near 0.5 V of common mode, which the model does not see.
@@ -102,6 +104,10 @@ In the CI run of commit 6a9f48e the gate added one cell:
 | 4 | 72.25 | 66.98 | 71.72 | 67.29 |
 
 With four cells the lowest GBW on the schematic is 2.22 MHz at ss_cold against the limit of 2 MHz, from 2.85 MHz with three, and the sizer's prediction is 2.36 MHz at ss_hot against its own target of 1.25 times the limit. With the output held at 1.3 V the margin at ff_hot rose from 51.8 to 60.6 degrees. The gain there is still 68.0 dB against the row's 75, which stays listed as `bench:cmsweep_output_at_mid_supply`.
+
+## Wiring estimate
+
+The extracted block adds the capacitance of its wires to every node, and the loop model knew only the devices. `make netlist` therefore sizes once, builds every group in memory, places the groups in the floorplan (`doc/layout.md`), and gives each net that joins two or more groups the capacitance of a met2 wire as long as the half-perimeter of those groups' centres. The loop model adds these on its nodes (tn1, tn2, bn1, bn2, x1 with y1, xp with yn, and OUT), and the sizer chooses the Miller count and predicts every corner again, once. The sizing report lists the estimate of every net and the lowest GBW and phase margin at every corner without and with it.
 
 ## Survivors of a random draw
 
