@@ -15,7 +15,7 @@ CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.
 TABLE_JOBS ?= 5
 
 .PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout floorplan layout-check signoff \
-	noise-shares check-prediction check-prediction-tt step report crossings junction-study mc test clean
+	noise-shares check-prediction check-prediction-tt step margins report crossings junction-study mc test clean
 
 all: tables widthcheck lengthcheck netlist layout floorplan
 
@@ -120,7 +120,21 @@ step:
 	done
 	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md
 
-report: check-prediction step
+# signoff sim shows only the first figures of a run, so each corner's run log
+# takes the ngspice log of the run after the output of signoff sim
+MARGIN_CORNERS = tt ss_hot ss_cold ff_hot ff_cold sf_hot sf_cold fs_hot fs_cold
+MARGIN_RUNS = $(SIM_DIR).margins/spec/margins
+
+margins:
+	mkdir -p build/reports
+	for corner in $(MARGIN_CORNERS); do \
+		$(SIM) margins --corner $$corner --schematic > build/reports/sim_margins_$$corner.txt || exit 1; \
+		cat $(MARGIN_RUNS)/$$corner/run.log >> build/reports/sim_margins_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m jurna.check.margins $(MARGIN_CORNERS:%=build/reports/sim_margins_%.txt) \
+		--limits signoff/r2r_opamp.limits.toml --pending signoff/pending --out build/reports/margins.md
+
+report: check-prediction step margins
 
 # JUNCTION AREAS, OUTSIDE CI
 # cmsweep at every corner on the netlist with and without its AD, AS, PD

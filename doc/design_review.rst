@@ -113,7 +113,7 @@ The plan's layout review found five faults of the whole-block layout, its extrac
    * - P1
      - No guard for the phase margin against the capacitance that extraction adds
      - ``tests/test_pm_gate.py::test_the_simulated_margin_not_the_model_gates_the_netlist``, ``test_60_deg_passes_and_59_99_fails``, ``test_the_lower_corner_decides_in_either_order``, ``test_a_design_still_missing_after_the_last_round_writes_nothing`` and ``test_the_real_gate_at_ff_hot``. ``tests/test_group.py::test_junction_areas_by_hand`` and ``test_ngspice_sees_the_junction_capacitance`` for the netlist's AD, AS, PD and PS. ``make junction-study`` (cmsweep at nine corners with and without the areas). ``tests/test_floorplan.py::test_half_perimeter_of_two_groups_by_hand`` and ``test_met2_capacitance_by_hand`` for the wiring estimate, which the sizer takes on its loop model's nodes before it sizes again
-     - the gate of ``make netlist`` read 58.31 deg at ff_hot and 58.88 deg at ff_cold on the schematic with junction areas and 3 Miller cells a path, against 65.11 and 64.03 deg from the loop model, added a fourth cell and then read 66.98 and 67.29 deg (``doc/sizer.md``). With 4 cells the junction areas lower the margin by 0.28 to 0.68 deg and raise GBW by 0.01 to 0.02 MHz, and leave the gain as it was (``doc/layout.md``). The margin on the extracted block is not measured yet, because the block is not laid out
+     - in the CI run of commit 6a9f48e the gate of ``make netlist`` read 58.31 deg at ff_hot and 58.88 deg at ff_cold on the schematic with junction areas and 3 Miller cells a path, against 65.11 and 64.03 deg from the loop model, added a fourth cell and then read 66.98 and 67.29 deg (``doc/sizer.md``). With 4 cells the junction areas lower the margin by 0.28 to 0.68 deg and raise GBW by 0.01 to 0.02 MHz, and leave the gain as it was (``doc/layout.md``). The wiring estimate of the floorplan lowers the model's margin by 0.5 to 0.9 deg and leaves its GBW within 0.2% (``build/reports/sizing.md`` in the CI run of commit 4b88422). The gate now also reads the output at 0.2 V and 1.3 V (R1 below). The margin on the extracted block is not measured yet, because the block is not laid out
    * - P2
      - A segmented resistor simulates above the schematic's one resistor
      - ``tests/test_resistor.py::test_the_segments_simulate_their_heads_above_one_resistor`` (13 segments against one instance of their length in one ngspice run, against the model card), ``test_the_segments_give_the_target_resistance_at_tt`` and ``test_the_netlist_writes_the_segments``. signoff's LVS of the cell r1
@@ -130,3 +130,32 @@ The plan's layout review found five faults of the whole-block layout, its extrac
      - Sign-off on the extracted block overruns its budget
      - not built yet: the first extracted block, timed corner by corner on 2 cores
      - open. CI prints the time of every step on the schematic
+
+Repairs after the layout review
+-------------------------------
+
+The review of the phase-margin gate and the random draw found four more items (R). Each has its test or run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Item
+     - Test or run
+     - Result
+   * - R1
+     - The phase margin with the output away from mid-supply
+     - the project's row pm_output (cmsweep with the output held at 0.2 V and 1.3 V, at least 55 degrees) and the stretch row gain_output in ``signoff run``. ``tests/test_pm_gate.py::test_a_margin_of_59_9_at_one_output_level_is_not_written``, ``test_the_worst_output_level_is_read`` and ``test_a_run_missing_an_output_level_fails`` for the gate, which reads ff_hot and ff_cold at all three levels
+     - pm_output is met on the schematic at every corner, 60.7 degrees at ff_hot with the output at 1.3 V as its lowest, and the gate added one Miller cell (50.6 to 60.7 degrees at ff_hot). gain_output misses at every corner, 66.5 dB at fs_hot and 1.3 V, and is listed as stretch:gain_output (``doc/sizer.md``)
+   * - R2
+     - Saturation margins as a check
+     - ``make margins`` in ``make report`` (``benches/margins.sp`` at nine corners, ``jurna/check/margins.py``), ``tests/test_margins.py::test_a_margin_just_under_50_mv_fails_and_just_over_passes``, ``test_the_least_between_corners_in_either_order``, ``test_the_mnm2_margin_agrees_with_a_hand_reading_at_tt`` and ``test_the_check_catches_a_moved_switch_bias``
+     - every device keeps 50 mV at every corner but MP1 and MP2 at fs_hot with the common mode at 0 V (30.3 and 28.9 mV), listed as bench:margins_mp1 and bench:margins_mp2. The next least is MNM2 at 54.1 mV (sf_cold). The check catches both MFVSW mutations of the first draw, whose pending rows are gone
+   * - R3
+     - Seven survivors of the second draw
+     - runs of every binding row at five corners and of the margins check at nine on each mutation (``doc/sizer.md``, survivors of a random draw)
+     - five are worse and listed as ``bench:survivor_*``, one is benign (MCVBABN at 16 um), and one (MPF removed) led to R4
+   * - R4
+     - The floating source MPF carried no current
+     - ``signoff sim --schematic`` at nine corners on the netlist with MPF and MNF, with MNF alone, with the two joined, and with MPF on a bias of its own
+     - MPF and MNF are removed and MN5 drains into x1. Every row, the offset and the step read as before, and the lowest phase margin rises by 0.1 to 0.2 degrees (``doc/sizer.md``)

@@ -16,7 +16,7 @@ from jurna.layout.pair import PairError, PairSpec, schematic
 from jurna.layout.schematics import write_cell_schematics
 from jurna.sizer.corners import load_limits
 from jurna.sizer.netlist import write_netlist
-from jurna.sizer.pmgate import (EXTRA_CELLS, GATE_CORNERS, PM_FLOOR_DEG, GateError, PmGate, SignoffBench,
+from jurna.sizer.pmgate import (EXTRA_CELLS, GATE_CORNERS, OUTPUT_LEVELS, PM_FLOOR_DEG, GateError, PmGate, SignoffBench,
                                 read_pm)
 from jurna.sizer.report import summary, write_json
 from jurna.sizer.run import predict_all, run_sizer
@@ -285,8 +285,10 @@ def test_the_pm_row_is_read(tmp_path):
 @pytest.mark.parametrize("text, says", [
     ("", "does not begin with the columns"),
     ("row,where,value\npm,ff_hot,59.4\n", "does not begin with the columns"),
-    (VALUES + "gain,ff_hot,81.9,dB,schematic\n", "holds 0 pm rows"),
-    (VALUES + "pm,ff_hot,59.4,deg,schematic\npm,ff_hot,61.0,deg,schematic\n", "holds 2 pm rows"),
+    (VALUES + "gain,ff_hot,81.9,dB,schematic\n", "holds no pm row"),
+    (VALUES + "pm,ff_hot,59.4,deg,schematic\npm,ff_hot,61.0,deg,schematic\n", "at 'ff_hot' twice"),
+    (VALUES + "pm,ff_hot,59.4,deg,schematic\npm,ff_hot out_frac=0.5,61.0,deg,schematic\n", "with and without"),
+    (VALUES + "gain,ff_hot,80.1,dB,schematic\n", "holds no pm row"),
     (VALUES + "pm,ff_hot,59.4,deg\n", "holds 4 fields"),
     (VALUES + "pm,ff_hot,,deg,schematic\n", "is not a number"),
     (VALUES + "pm,ff_hot,59.4x,deg,schematic\n", "is not a number"),
@@ -306,10 +308,11 @@ def test_missing_values_fail(tmp_path):
         read_pm(tmp_path / "values.csv", "ff_hot")
 
 
-def run_folder(tmp_path, cells, values):
+def run_folder(tmp_path, cells, values, levels=OUTPUT_LEVELS):
     folder = tmp_path / "build/signoff/r2r_opamp.sim.cmsweep/spec"
-    (folder / "cmsweep/ff_hot").mkdir(parents=True)
-    (folder / "cmsweep/ff_hot/cells.spice").write_text(cells)
+    for level in levels:
+        (folder / f"cmsweep/ff_hot_out_frac_{level}").mkdir(parents=True)
+        (folder / f"cmsweep/ff_hot_out_frac_{level}/cells.spice").write_text(cells)
     (folder / "values.csv").write_text(values)
     return folder
 
@@ -340,6 +343,13 @@ def test_a_run_that_writes_nothing_fails(tmp_path):
         bench(tmp_path, ("true",))("ff_hot")
 
 
+def levels(value, corner="ff_hot", low=None):
+    """pm rows of a run at the three output levels, the last one at low."""
+    rows = [f"pm,{corner} out_frac={level},{value},deg,schematic" for level in OUTPUT_LEVELS[:-1]]
+    rows.append(f"pm,{corner} out_frac={OUTPUT_LEVELS[-1]},{value if low is None else low},deg,schematic")
+    return VALUES + "\n".join(rows) + "\n"
+
+
 def simulator(tmp_path, values, code=0, said=""):
     """A stand-in for signoff sim that writes values.csv as a run would,
     prints said and exits with code."""
@@ -355,12 +365,12 @@ def test_a_run_of_another_netlist_fails(tmp_path):
     """A run folder left from the design before the added cell."""
     run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=3\n", VALUES)
     with pytest.raises(GateError, match="did not simulate"):
-        bench(tmp_path, simulator(tmp_path, VALUES + "pm,ff_hot,59.4,deg,schematic\n"))("ff_hot")
+        bench(tmp_path, simulator(tmp_path, levels(59.4)))("ff_hot")
 
 
 def test_a_run_of_this_netlist_is_read(tmp_path):
     run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
-    assert bench(tmp_path, simulator(tmp_path, VALUES + "pm,ff_hot,61.25,deg,schematic\n"))("ff_hot") == 61.25
+    assert bench(tmp_path, simulator(tmp_path, levels(61.25)))("ff_hot") == 61.25
 
 
 def test_values_left_by_an_earlier_run_are_not_read(tmp_path):
@@ -376,20 +386,20 @@ def test_values_left_by_an_earlier_run_are_not_read(tmp_path):
                                           ("row pm, met on the schematic: 58.5 deg (at least 55) at ff_hot", 58.5)])
 def test_a_run_with_a_missed_row_is_read(tmp_path, said, margin):
     run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
-    command = simulator(tmp_path, VALUES + f"pm,ff_hot,{margin},deg,schematic\n", 1, said)
+    command = simulator(tmp_path, levels(61.0, low=margin), 1, said)
     assert bench(tmp_path, command)("ff_hot") == margin
 
 
 def test_exit_1_without_a_measured_margin_fails(tmp_path):
     run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
-    command = simulator(tmp_path, VALUES + "pm,ff_hot,61.25,deg,schematic\n", 1, "ngspice stopped")
+    command = simulator(tmp_path, levels(61.25), 1, "ngspice stopped")
     with pytest.raises(GateError, match="failed with exit 1"):
         bench(tmp_path, command)("ff_hot")
 
 
 def test_exit_2_fails_whatever_it_printed(tmp_path):
     run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
-    command = simulator(tmp_path, VALUES + "pm,ff_hot,61.25,deg,schematic\n", 2,
+    command = simulator(tmp_path, levels(61.25), 2,
                         "row pm, met on the schematic: 61.25 deg (at least 55) at ff_hot")
     with pytest.raises(GateError, match="failed with exit 2"):
         bench(tmp_path, command)("ff_hot")
@@ -398,7 +408,49 @@ def test_exit_2_fails_whatever_it_printed(tmp_path):
 def test_a_garbled_run_of_this_netlist_fails(tmp_path):
     run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
     with pytest.raises(GateError, match="is not a number"):
-        bench(tmp_path, simulator(tmp_path, VALUES + "pm,ff_hot,6o.2,deg,schematic\n"))("ff_hot")
+        bench(tmp_path, simulator(tmp_path, levels("6o.2")))("ff_hot")
+
+
+# OUTPUT LEVELS
+# The gate runs cmsweep with the output held at 0.2 V, mid-supply and 1.3 V,
+# and signoff gives the worst of the three with its level.
+
+def test_the_worst_output_level_is_read(tmp_path):
+    run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
+    command = simulator(tmp_path, levels(66.0, low=59.9), 1,
+                        "row pm, met on the schematic: 59.9 deg (at least 55) at ff_hot out_frac=0.8667")
+    assert bench(tmp_path, command)("ff_hot") == 59.9
+
+
+def test_a_margin_of_59_9_at_one_output_level_is_not_written(tmp_path):
+    run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
+    command = simulator(tmp_path, levels(66.0, low=59.9), 1,
+                        "row pm, met on the schematic: 59.9 deg (at least 55) at ff_hot out_frac=0.8667")
+    gate = PmGate(bench(tmp_path, command), corners=("ff_hot",), extra=0)
+    written = []
+    with pytest.raises(GateError, match="ff_hot 59.90 deg"):
+        gate.run(gate_design(), model(), lambda design: model(), lambda design, results: written.append(1))
+    assert written == []
+
+
+def test_a_run_missing_an_output_level_fails(tmp_path):
+    run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES,
+               levels=OUTPUT_LEVELS[:2])
+    with pytest.raises(GateError, match="out_frac_0.8667"):
+        bench(tmp_path, simulator(tmp_path, levels(61.0)))("ff_hot")
+
+
+def test_a_run_without_an_output_level_in_its_values_fails(tmp_path):
+    run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
+    two = VALUES + "pm,ff_hot out_frac=0.1333,61.0,deg,schematic\npm,ff_hot out_frac=0.5,62.0,deg,schematic\n"
+    with pytest.raises(GateError, match="not at every output level"):
+        bench(tmp_path, simulator(tmp_path, two))("ff_hot")
+
+
+def test_a_margin_at_another_corner_is_refused(tmp_path):
+    run_folder(tmp_path, "* cells\nxcm1 out tn2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4\n", VALUES)
+    with pytest.raises(GateError, match="not at ff_hot"):
+        bench(tmp_path, simulator(tmp_path, levels(61.0, corner="ff_cold")))("ff_hot")
 
 
 # PAIR SCHEMATICS

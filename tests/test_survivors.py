@@ -152,16 +152,6 @@ SURVIVORS = [
                      "listed miss bench:survivor_pullup_gate_on_nsw: the start-up pull-up's top gate on the "
                      "switch's mirror node delays the start by 1.2 to 1.6 us at ss_cold and sf_cold, inside the "
                      "20 us row"))),
-    pytest.param("vsw_sink_half", [("noise", "ss_hot"), ("cmsweep", "ss_cold")],
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-                     "listed miss bench:survivor_vsw_sink_half: the tail runs 6 to 21 mV from triode at the "
-                     "top of the common mode, and noise_100k (44.98 nV/rtHz at ss_hot) and gain (75.29 dB at "
-                     "ss_cold) still meet their rows"))),
-    pytest.param("vsw_sink_double", [("supply", "ff_hot"), ("cmsweep", "ss_cold_low_rc")],
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-                     "listed miss bench:survivor_vsw_sink_double: the N pair's sink runs 12 to 25 mV from "
-                     "triode at the hand-over (sf_cold, ss_cold), and iq (198.1 uA at ff_hot) and pm (55.6 deg "
-                     "at ss_cold_low_rc) still meet their rows"))),
 ]
 
 
@@ -195,12 +185,3 @@ def test_the_phase_margin_holds_with_the_output_at_1_3_v():
     values = output_at_1_3_v()
     limit = next(row["min"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "pm")
     assert values["pm_min_deg"] >= limit, values
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss bench:cmsweep_output_at_mid_supply: with the output held at 1.3 V the gain at ff_hot is "
-    "68.0 dB against the gain row's 75"))
-def test_the_gain_holds_with_the_output_at_1_3_v():
-    values = output_at_1_3_v()
-    limit = next(row["min"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "gain")
-    assert values["gain_min_db"] >= limit, values

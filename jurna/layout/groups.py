@@ -12,7 +12,7 @@ GROUPS = {
     "switch_mirror": ["MNM1", "MNM2"],
     "sum_top": ["MP3", "MP4", "MP5", "MP6"],
     "sum_bottom": ["MN3", "MN4", "MN5", "MN6"],
-    "class_ab": ["MNF", "MNAB", "MPF", "MPAB"],
+    "class_ab": ["MNAB", "MPAB"],
     "output": ["MPO", "MNO"],
 }
 BIAS, DECAP = "bias", "decap"

@@ -54,6 +54,7 @@ def finish_netlist(data, design, results, limits, header, paths, predict, gate=N
         data["pm_gate"] = gate.data()
         write_json(sizing, data)
         write_netlist(design, netlist, title(header))
+        write_cell_schematics(data, netlist.parent)
 
     def repredict(design):
         nonlocal results

@@ -208,6 +208,10 @@ def size(tables, passives, spec, corners):
     # SUMMING STAGE
     # Fixed sinks below and a cascoded mirror on top. The P pair's current
     # then never passes the NMOS sinks, whose gamma is twice the PMOS one.
+    # Both cascodes of the mirror side drain into the mirror's gate x1. The
+    # sinks and the mirror already fix that branch's current, and x1 sits one
+    # VSG of MP3 below VDD, where a floating source on the class-AB biases
+    # would leave its PMOS cut off and its native NMOS in triode.
     bottom = BOTTOM_UNITS * UNIT
     most = bottom + tail / 2             # top current with the N pair on
     middle = bottom - tail / 4           # cascode current halfway between the pair states
@@ -222,14 +226,12 @@ def size(tables, passives, spec, corners):
                BOTTOM_UNITS)
     design.add(_nmos("MN4", "bn2", "vbn", "VSS", "VSS", SOURCE_L["n"], BOTTOM_UNITS * PER_UNIT["n"], "bottom sink"),
                BOTTOM_UNITS)
-    design.add(_nmos("MN5", "y1", "vbnc", "bn1", "VSS", CASCODE_L["n"], cascode_n, "bottom cascode"))
+    design.add(_nmos("MN5", "x1", "vbnc", "bn1", "VSS", CASCODE_L["n"], cascode_n, "bottom cascode"))
     design.add(_nmos("MN6", "yn", "vbnc", "bn2", "VSS", CASCODE_L["n"], cascode_n, "bottom cascode"))
 
     # CLASS-AB CONTROL
     ab_p = max(1, round(middle / 2 / AB_P_DENSITY / FINGER_W_UM))
     ab_n = max(1, round(middle / 2 / AB_N_DENSITY / FINGER_W_UM))
-    design.add(_pmos("MPF", "y1", "vbabp", "x1", "x1", AB_P_L, ab_p, "floating source"))
-    design.add(_nmos("MNF", "x1", "vbabn", "y1", "VSS", AB_N_L, ab_n, "floating source", NATIVE))
     design.add(_pmos("MPAB", "yn", "vbabp", "xp", "xp", AB_P_L, ab_p, "class-AB control"))
     design.add(_nmos("MNAB", "xp", "vbabn", "yn", "VSS", AB_N_L, ab_n, "class-AB control", NATIVE))
 
@@ -352,6 +354,7 @@ def startup_stack_nets():
 
 
 MARGIN = 0.03                        # volts above a saturation voltage in the bias windows
+SAT_MARGIN = 0.05                    # the P pair and the sinks at the bottom node, the margins check's floor
 
 
 def bias_windows(tables, passives, design, corners, vdd):
@@ -385,9 +388,16 @@ def bias_windows(tables, passives, design, corners, vdd):
         pair_p = op("MP1", tail / 2, 0.3, min(vdd - source_p, 1.2))
         sink = op("MN4", bottom, 0.3, 0.0)
         cascode_n = op("MN6", middle, 0.4, 0.25)
-        low = sink["vdsat"] + MARGIN
-        high = min(pair_p["vgs"] - pair_p["vdsat"] - MARGIN, yn - cascode_n["vdsat"] - MARGIN)
-        windows.setdefault("vbnc", {})[corner.name] = (low + cascode_n["vgs"], high + cascode_n["vgs"])
+        # The cascode's VGS sets the bottom node from vbnc. With the P pair
+        # on, the cascode carries least and the node sits highest, which is
+        # the P pair's worst case. With it off, the cascode carries the whole
+        # sink and the node sits lowest, which is the sink's.
+        least = op("MN6", bottom - tail / 2, 0.4, 0.25)
+        most = op("MN6", bottom, 0.4, 0.2)
+        low = sink["vdsat"] + SAT_MARGIN + most["vgs"]
+        high = min(pair_p["vgs"] - pair_p["vdsat"] - SAT_MARGIN + least["vgs"],
+                   yn - cascode_n["vdsat"] - MARGIN + cascode_n["vgs"])
+        windows.setdefault("vbnc", {})[corner.name] = (low, high)
 
         # Top node: the mirror above at its largest current, below it the
         # cascodes (MP5 down to the mirror's gate at its least current) and

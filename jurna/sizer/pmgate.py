@@ -13,6 +13,7 @@ PM_FLOOR_DEG = 60.0                  # on the schematic, 5 deg over the pm row t
 GATE_CORNERS = ("ff_hot", "ff_cold")
 EXTRA_CELLS = 4                      # Miller cells that the gate may add to each path
 BENCH = "cmsweep"
+OUTPUT_LEVELS = ("0.1333", "0.5", "0.8667")   # cmsweep's out_frac: the output held at 0.2 V, mid-supply and 1.3 V
 FIGURE = "pm"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -110,7 +111,12 @@ class PmGate:
 # SIGNOFF SIM
 
 def read_pm(values_path, corner):
-    """The pm row at corner from a values.csv of signoff sim."""
+    """The lowest pm at corner from a values.csv of signoff sim."""
+    return min(read_margins(values_path, corner).values())
+
+
+def read_margins(values_path, corner):
+    """The pm rows at corner from a values.csv of signoff sim, by where."""
     path = Path(values_path)
     if not path.is_file():
         raise GateError(f"the simulation wrote no {path}")
@@ -126,21 +132,29 @@ def read_pm(values_path, corner):
             raise GateError(f"{path}:{number} holds {len(fields)} fields, not {len(COLUMNS)}")
         if fields[0] == FIGURE:
             found.append((number, fields))
-    if len(found) != 1:
-        raise GateError(f"{path} holds {len(found)} {FIGURE} rows, not one")
-    number, (_, where, text, unit, kind) = found[0]
-    source = f"{path}:{number}"
-    if where != corner:
-        raise GateError(f"{source} gives {FIGURE} at {where!r}, not at {corner}")
-    if unit != "deg" or kind != "schematic":
-        raise GateError(f"{source} gives {FIGURE} in {unit!r} on the {kind!r} netlist, not in deg on the schematic")
-    try:
-        value = float(text)
-    except ValueError:
-        raise GateError(f"{source}: {FIGURE} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise GateError(f"{source}: {FIGURE} {text!r} is not a finite number")
-    return value
+    if not found:
+        raise GateError(f"{path} holds no {FIGURE} row")
+    # One row at the corner, or one at each output level of the corner
+    margins = {}
+    for number, (_, where, text, unit, kind) in found:
+        source = f"{path}:{number}"
+        if where != corner and not re.fullmatch(rf"{re.escape(corner)} out_frac=[0-9.]+", where):
+            raise GateError(f"{source} gives {FIGURE} at {where!r}, not at {corner}")
+        if where in margins:
+            raise GateError(f"{source} gives {FIGURE} at {where!r} twice")
+        if unit != "deg" or kind != "schematic":
+            raise GateError(f"{source} gives {FIGURE} in {unit!r} on the {kind!r} netlist, not in deg on the "
+                            "schematic")
+        try:
+            value = float(text)
+        except ValueError:
+            raise GateError(f"{source}: {FIGURE} {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise GateError(f"{source}: {FIGURE} {text!r} is not a finite number")
+        margins[where] = value
+    if corner in margins and len(margins) > 1:
+        raise GateError(f"{path} gives {FIGURE} at {corner} both with and without an output level")
+    return margins
 
 
 def instance_lines(text):
@@ -153,13 +167,15 @@ class SignoffBench:
     must be that file."""
 
     def __init__(self, config="signoff/r2r_opamp.toml", root=".", netlist="build/netlist/r2r_opamp.spice",
-                 command=("signoff", "sim")):
+                 command=("signoff", "sim"), levels=OUTPUT_LEVELS):
         self.config = config
+        self.levels = tuple(levels)
         self.root = Path(root)
         self.netlist = Path(netlist)
         self.command = tuple(command)
         self.folder = self.root / "build/signoff" / f"{Path(config).stem}.sim.{BENCH}" / "spec"
         self.seconds = {}
+        self.margins = {}                 # corner -> pm at each output level
 
     def __call__(self, corner):
         values = self.folder / "values.csv"
@@ -167,7 +183,8 @@ class SignoffBench:
             values.unlink()
         start = time.monotonic()
         try:
-            result = subprocess.run([*self.command, self.config, BENCH, "--corner", corner, "--schematic"],
+            result = subprocess.run([*self.command, self.config, BENCH, "--corner", corner, "--schematic",
+                                     "--at", f"out_frac={','.join(self.levels)}"],
                                     cwd=self.root, capture_output=True, text=True)
         except OSError as error:
             raise GateError(f"{' '.join(self.command)} cannot run: {error}") from None
@@ -180,20 +197,28 @@ class SignoffBench:
             raise GateError(f"{' '.join(self.command)} {BENCH} at {corner} failed with exit {result.returncode}: "
                             f"{tail}")
         self.tie(corner)
-        return read_pm(self.folder / "values.csv", corner)
+        margins = read_margins(self.folder / "values.csv", corner)
+        wanted = {f"{corner} out_frac={level}" for level in self.levels}
+        if set(margins) != wanted:
+            raise GateError(f"the run at {corner} gives {FIGURE} at {', '.join(sorted(margins))}, not at every "
+                            f"output level ({', '.join(sorted(wanted))})")
+        self.margins[corner] = margins
+        return min(margins.values())
 
     def tie(self, corner):
         """Every instance line of the netlist must be in the cells that the
-        run simulated, or the margin belongs to another design."""
-        cells = self.folder / BENCH / corner / "cells.spice"
-        if not cells.is_file():
-            raise GateError(f"the simulation at {corner} left no {cells}")
+        run simulated at every output level, or the margin belongs to another
+        design."""
         if not self.netlist.is_file():
             raise GateError(f"the netlist {self.netlist} is missing")
         ours = instance_lines(self.netlist.read_text())
         if not ours:
             raise GateError(f"the netlist {self.netlist} holds no instance")
-        lost = sorted(ours - instance_lines(cells.read_text()))
-        if lost:
-            raise GateError(f"the run at {corner} did not simulate {self.netlist}: {cells} lacks "
-                            f"{len(lost)} of its instances, such as {lost[0]}")
+        for level in self.levels:
+            cells = self.folder / BENCH / f"{corner}_out_frac_{level}" / "cells.spice"
+            if not cells.is_file():
+                raise GateError(f"the simulation at {corner} left no {cells}")
+            lost = sorted(ours - instance_lines(cells.read_text()))
+            if lost:
+                raise GateError(f"the run at {corner} did not simulate {self.netlist}: {cells} lacks "
+                                f"{len(lost)} of its instances, such as {lost[0]}")

@@ -241,14 +241,13 @@ class CornerModel:
         points["MN4"] = self.op("MN4", self.bottom, bottom_node, 0.0)
         points["MP6"] = self.op("MP6", cascode, top_node - (vdd - vsg_out), vdd - top_node)
         points["MN6"] = self.op("MN6", cascode, vgs_out - bottom_node, bottom_node)
-        # The mirror side sits at the same currents, and its gate x1 one VSG of
-        # MP3 below VDD
+        # The mirror side sits at the same currents, and both its cascodes
+        # drain into the mirror's gate x1, one VSG of MP3 below VDD
         points["MP3"] = self.op("MP3", top, vdd - top_node, 0.0)
         points["MN3"] = self.op("MN3", self.bottom, bottom_node, 0.0)
         x1 = vdd - points["MP3"]["vgs"]
-        y1 = x1 - floating
         points["MP5"] = self.op("MP5", cascode, max(top_node - x1, 0.1), vdd - top_node)
-        points["MN5"] = self.op("MN5", cascode, max(y1 - bottom_node, 0.1), bottom_node)
+        points["MN5"] = self.op("MN5", cascode, max(x1 - bottom_node, 0.1), bottom_node)
 
         # Pairs at the common mode of the state
         if p_current:
@@ -299,8 +298,8 @@ class CornerModel:
                 bottom=side("MN3", "MN5", pair_p, 0.0),
                 gate=points["MP3"], copy=points["MP4"],
                 capacitance=(points["MP3"]["cgg"] + points["MP4"]["cgg"] + points["MP5"]["cdd"]
-                             + points["MN5"]["cdd"] + wire(self.design["MP3"].gate)
-                             + wire(self.design["MN5"].drain))))
+                             + points["MN5"]["cdd"]
+                             + sum(map(wire, {self.design["MP3"].gate, self.design["MN5"].drain})))))
         gain = abs(loop.response(0.0))
         gbw, phase_margin = loop.crossing()
         return {"state": state, "gm_in": gm_p + gm_n, "gain_db": 20 * math.log10(gain), "gbw_hz": gbw,
@@ -358,7 +357,7 @@ class Side:
 @dataclass
 class Mirror:
     """The mirror side of the summing stage: the cascode sources tn1 and
-    bn1, and the mirror's gate x1, joined with y1 as the output gates are.
+    bn1, and the mirror's gate x1, into which both cascodes drain.
     Half of each pair's signal reaches the output only through the mirror,
     whose gate carries the large mirror devices."""
     top: Side

@@ -80,7 +80,8 @@ def gate_lines(gate, run):
     corners = gate["corners"]
     lines = [f"The loop model reads the phase margin high, and extraction will lower it further. The netlist of "
              f"the run {run} is therefore simulated on the schematic (cmsweep through signoff sim) at "
-             f"{' and '.join(corners)}, and one Miller cell is added to each cascode path until the lowest "
+             f"{' and '.join(corners)}, with the output held at 0.2 V, at mid-supply and at 1.3 V, and the "
+             "lowest margin of the three is taken. One Miller cell is added to each cascode path until the lowest "
              f"simulated margin is at least {gate['floor_deg']:g} deg. At most {gate['extra_cells']} cells are "
              "added. The predicted margin is the lowest over the switch states.", ""]
     header = ["Round", "Miller cells a path"]

@@ -40,7 +40,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 | `make layout-check` | the project's layout check on every built group (centroids of every match, end dummies, guard rings), report in `build/reports/layout_check.txt` |
 | `make signoff` | `signoff run signoff/r2r_opamp.toml`, report in `build/signoff/r2r_opamp/report.json` |
 | `make sizer` | the sizer again from the built tables, without remaking them (used by the planted faults) |
-| `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`) and the step bench through `signoff sim` at tt, ss_hot and ff_cold (`build/reports/step.md`) |
+| `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`), the step bench through `signoff sim` at tt, ss_hot and ff_cold (`build/reports/step.md`) and `make margins` |
+| `make margins` | the margins bench through `signoff sim` at the nine corners, then the saturation margin check, which fails when a device in the signal path keeps less than 50 mV (`build/reports/margins.md`) |
 | `make check-prediction-tt` | the noise_shares, cmsweep and noise benches through `signoff sim` at tt, then the prediction check on them alone (used by the planted faults of the prediction) |
 | `make junction-study` | cmsweep at every corner on the netlist with and without its junction areas (AD, AS, PD, PS), into `build/reports/junction_study.md` (not run by `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples at tt and the cmsweep bench at 5 mV steps at every corner, into `build/reports/mc/` (not run by `make test`) |

@@ -1,6 +1,6 @@
 # Benches
 
-Each row of the specification names its bench. The benches are plain ngspice decks in `benches/` that instantiate `r2r_opamp` (ports VDD VSS INP INN OUT), take the supply from `{vdd}` and the load from `{cload}` and `{rload}` to a mid-supply source, and print their figures as `name = value`. They are listed as `[[bench]]` entries of `signoff/r2r_opamp.toml`, and `signoff run` runs them on the schematic of `r2r_opamp` at the nine corners until the block is laid out (figures in `doc/sizer.md`). No row reads the step bench, so `signoff run` leaves it out and `make report` runs it.
+Each row of the specification names its bench. The benches are plain ngspice decks in `benches/` that instantiate `r2r_opamp` (ports VDD VSS INP INN OUT), take the supply from `{vdd}` and the load from `{cload}` and `{rload}` to a mid-supply source, and print their figures as `name = value`. They are listed as `[[bench]]` entries of `signoff/r2r_opamp.toml`, and `signoff run` runs them on the schematic of `r2r_opamp` at the nine corners until the block is laid out (figures in `doc/sizer.md`). No row reads the step and margins benches, so `signoff run` leaves them out and `make report` runs them.
 
 | Bench | Circuit | Figures |
 |---|---|---|
@@ -11,13 +11,14 @@ Each row of the specification names its bench. The benches are plain ngspice dec
 | startup | unity follower with INP at 0.5 V, an operating point at full supply, then VDD ramped from 0 to vdd in 10 us from zero initial conditions | startup_us, and iq_live_ua and out_final_v for the log |
 | offset | unity follower with INP at vdd/2, operating point, one mismatch sample per run | vos_mv (out - inp, signed) |
 | step | unity follower, INP stepped from 0.5 V to 1.0 V and back with 1 ns edges, each level held for 10 us | slew, 0.1% settling and overshoot of each edge, and slew_v_us, settle_ns, overshoot_pct, the worst of the two |
+| margins | operating point at the same 61 common modes with the output held at mid-supply, VDS - VDSAT of every device in the signal path | DEVICE_mv, the least margin of each device over the sweep, DEVICE_cm where it lies, and least_mv, the least of all |
 | noise_shares | `.noise` as in the noise bench at one common mode, the deck's parameter cm (0.75 V), with every element's contribution | cm_v, vn_1k_nv and vn_100k_nv, and each element's input-referred share vn_1k_nv_NAME and vn_100k_nv_NAME |
 
 A common mode whose loop gain has no falling 0 dB crossing, or whose low-frequency phase is more than 45 degrees from 0, makes cmsweep print an error and exit with status 1, so the run fails. The same happens when the loop gain rises above 0 dB again anywhere above 1.5 times the crossing, because a resonance there is not seen in the phase margin. cmsweep prints the highest loop gain above 1.5 times the crossing over the sweep as resonance_db. It reads the loop gain at its 20 points a decade, so a resonance narrow enough to fall between two points is missed (listed as bench:cmsweep_narrow_resonance). cmsweep, noise and supply also print hold_mv, the largest distance of the output from mid-supply, which gates nothing.
 
 No row reads the noise_shares bench either. `make report` runs it at tt on the schematic for the prediction check (`doc/prediction_check.md`).
 
-The common-mode step of cmsweep is the deck's own parameter cm_step, 25 mV (61 common modes). `make mc` runs it at 5 mV with `signoff sim --at cm_step=0.005`. The held output is the supply times the deck's parameter out_frac, 0.5 (mid-supply) unless `--at` sets it. `tests/test_survivors.py` runs cmsweep at ff_hot with out_frac = 0.8667 (1.3 V), where the phase margin is under the row's 55 degrees (listed as bench:cmsweep_output_at_mid_supply).
+The common-mode step of cmsweep is the deck's own parameter cm_step, 25 mV (61 common modes). `make mc` runs it at 5 mV with `signoff sim --at cm_step=0.005`. The held output is the supply times the deck's parameter out_frac, 0.5 (mid-supply) unless `--at` sets it. The locked rows gain, gbw and pm are read with the output at mid-supply. The project's own rows pm_output (at least 55 degrees) and gain_output (a stretch row at 75 dB) read the same deck with out_frac at 0.1333 and 0.8667, the output held at 0.2 V and at 1.3 V, at every corner. The phase-margin gate of `make netlist` reads cmsweep at ff_hot and ff_cold at all three levels (`doc/sizer.md`).
 
 `tests/test_benches.py` runs the three decks on a stand-in amplifier in `tests/cases/standin_opamp.spice`. The stand-in is a two-pole amplifier with a known gain, GBW, phase margin, noise and supply current that vary with the common mode. The test compares each figure with the hand values (GBW within 1%, phase margin within 0.5 degrees), and checks that a stand-in with twice the GBW, one with a gain under unity and one with a single dead common mode are caught. The stand-in is a test input and never part of the block.
 
@@ -66,6 +67,25 @@ The amplifier is a unity follower with the real load. INP is a pulse from 0.5 V 
 - slew_v_us is the lower of the two slews, settle_ns the longer settling time and overshoot_pct the larger overshoot.
 
 A level counts as unsettled when its output step differs from the input step by more than 10%, or when the output enters the band only in the second half of the level, because a drift or an oscillation always ends in the band at the end of the level. An unsettled level prints an error with the output's peak-to-peak over the second half, and none of its figures, and the run exits with status 1.
+
+## Saturation margins
+
+The margins deck is the hand-over deck of `tests/cases/survivors/handover.sp` grown to every device in the signal path. The follower's output is held at mid-supply by vhold = cm - vdd/2, and the deck takes one operating point at each of the 61 common modes. The margin is v(drain) - v(source) - |VDSAT| for an NMOS and v(source) - v(drain) - |VDSAT| for a PMOS, with VDSAT read from the device as @m...[vdsat], so the deck needs `--schematic`.
+
+| Devices | Counted |
+|---|---|
+| MN1, MN2 (xpair_n.xa, xb) | while the N pair carries at least a tenth of MPT's current |
+| MP1, MP2 (xpair_p.xa, xb) | while the P pair carries at least a tenth of MPT's current |
+| MPS, MNM2 | while the N pair carries at least a tenth of MPT's current |
+| MPT, MP3 to MP6, MN3 to MN6, MPO, MNO | at every common mode |
+
+MNM2 sits in triode at a common mode of 0 V, where it carries no current, and the switch carries the N pair's current alone, so both are counted only while the N pair conducts. A device that is never counted over the sweep makes the deck print an error and exit with status 1. hold_mv is printed for the log and gates nothing.
+
+`make margins` runs the deck at the nine corners and `python -m jurna.check.margins` fails when any device keeps less than 50 mV at any corner, unless that device's miss is a row `bench:margins_DEVICE` of `signoff/pending`, as the width check treats its listed misses. A listed row whose device now keeps 50 mV is named for removal. signoff sim shows only the first 30 figures of a run on its summary line, so the target appends the run's ngspice log to each corner's output in `build/reports/sim_margins_CORNER.txt`. The check reads every figure from that log and fails when the summary line does not agree with it. Its report, `build/reports/margins.md`, names the device, corner and common mode of the least margin and lists each device's least at each corner.
+
+`tests/test_margins.py` compares the deck's MNM2 margin at tt with a hand reading of v(xdut.sn) and MNM2's VDSAT at the same common mode, within 0.5 mV. It also runs the check on the two surviving mutants of `tests/test_survivors.py` that move the switch's bias. With MFVSW at half its fingers MPT keeps 6.3 to 20.8 mV with the common mode at 1.5 V (6.3 mV at ff_hot), and at double MNM2 falls to -11.8 mV at sf_cold (0.425 V), so the check catches both.
+
+On the built netlist the P pair misses the limit at the bottom of the common-mode range, listed as bench:margins_mp1 and bench:margins_mp2. MP1 and MP2 keep 30.3 and 28.9 mV at fs_hot with the common mode at 0 V, and about 80 mV at ff_hot, because the fast PMOS needs a VSG of only 0.40 V there and leaves 0.15 V across the pair device against a VDSAT of 0.12 V. The bottom node bn sits at 0.246 V, set by vbnc less the bottom cascode's VGS at its least current. Every other device keeps at least 54.1 mV (MNM2 at sf_cold). With the feeder of vbnc at 9 fingers in place of 12, every device keeps 53 mV or more at every corner, but the sizer feeds its bias stacks in whole units of 4 fingers. The sizer's vbnc window now takes the cascode's VGS at its least current for the P pair's side and at its most for the sink's, and 50 mV on both, but it still reads fs_hot about 25 mV above the simulation. These figures are from `make margins` on the netlist with MPF removed, on the commit that carries this note.
 
 ## Noise shares
 

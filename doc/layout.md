@@ -26,7 +26,7 @@ The decap devices have their gate on a bias net and their drain, source and body
 
 ## Native devices
 
-MNF, MNAB and MND2 are nfet_03v3_nvt. Magic's technology file for the kit (`sky130A.tech`, the cifinput rules of mvnnfetarea and nnfet) reads a native device where diffusion and poly lie under NSDM, LVTN, HVI (thick oxide, 75/20) and LVID (81/60), and not under PSDM. The generator draws those layers around each native row, LVTN and HVI 0.18 um past the diffusion and LVID 0.1 um, and keeps breaks in thick-oxide diffusion 0.3 um wide. `tests/test_bias_groups.py` reads the layer list from the technology file and checks that every native finger lies on exactly those layers. signoff's DRC in both decks and its LVS of the class_ab and bias groups pass on them.
+MNAB and MND2 are nfet_03v3_nvt. Magic's technology file for the kit (`sky130A.tech`, the cifinput rules of mvnnfetarea and nnfet) reads a native device where diffusion and poly lie under NSDM, LVTN, HVI (thick oxide, 75/20) and LVID (81/60), and not under PSDM. The generator draws those layers around each native row, LVTN and HVI 0.18 um past the diffusion and LVID 0.1 um, and keeps breaks in thick-oxide diffusion 0.3 um wide. `tests/test_bias_groups.py` reads the layer list from the technology file and checks that every native finger lies on exactly those layers. signoff's DRC in both decks and its LVS of the class_ab and bias groups pass on them.
 
 ## Folding
 
@@ -55,12 +55,12 @@ Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.
 | switch_mirror | MNM1, MNM2 (16 each, 2 um) | 2 | 45.93 x 12.19 | 560 |
 | sum_top | MP3, MP4 (pfet_01v8, 158 each, 1 um), MP5, MP6 (112 each, 2 um) | 3 and 4 | 157.71 x 46.16 | 7280 |
 | sum_bottom | MN3, MN4 (42 each, 4 um), MN5, MN6 (20 each, 2 um) | 3 and 4 | 136.71 x 46.05 | 6295 |
-| class_ab | MNF, MNAB (nfet_03v3_nvt, 5 each, 0.8 um), MPF in its own well on x1 and MPAB on xp (17 each, 0.35 um) | 1, 1 and 1 | 23.52 x 26.97 | 634 |
+| class_ab | MNAB (nfet_03v3_nvt, 5, 0.8 um), MPAB in its own well on xp (17, 0.35 um) | 1 and 1 | 21.43 x 15.72 | 337 |
 | output | MPO (16, 1 um), MNO (8, 0.5 um) | 2 and 1 | 18.14 x 19.64 | 356 |
 | bias | the bias core, start-up, class-AB stacks, feeders and diodes (26 devices), MPD2 in its own well on nd1 | 10, 11 and 1 | 48.64 x 140.96 | 6856 |
 | decap | MCVBNC, MCVBPC (60 each), MCVBABP, MCVBABN (40 each), all 8 um | 12 | 188.09 x 58.80 | 11060 |
 
-The ten groups hold 39,916 um2 together, against the 40,000 um2 of the stretch row area for the whole block. The Miller capacitors, the resistor and the routing channels are not counted yet.
+The ten groups hold 39,618 um2 together, against the 40,000 um2 of the stretch row area for the whole block, and with the resistor cell r1 and the Miller array 44,991 um2. The routing channels are not counted here (the floorplan below).
 
 The patterns, one letter a finger from the top row down (D is a dummy, | a break):
 

@@ -15,7 +15,7 @@ Every device is drawn from 2 um fingers, and the netlist gives each as W = 2 um 
 | Input pairs | pair_n (MN1, MN2), pair_p (MP1, MP2), tail MPT | The P pair's well is at VDD, so its VSG grows at a common mode of 0 V, where the summing stage needs the room. |
 | Current switch | MPS, mirror MNM1 and MNM2 | MPS hands the tail to the N pair's mirror as the common mode rises. Its gate bias vsw comes from a diode stack. |
 | Summing stage | sinks MN3, MN4, cascodes MN5, MN6, MP5, MP6, top mirror MP3, MP4 | Fixed sinks below and a cascoded pfet_01v8 mirror on top. The P pair's current never passes the NMOS sinks, whose gamma is twice the PMOS one. The standard-threshold mirror keeps its gate low enough for the cascode at hot corners. |
-| Class-AB control | MPAB, MNAB (floating), MPF, MNF (floating source) | Native nfet_03v3_nvt for the NMOS half, so each bias stack holds one VGS and a small native VGS. |
+| Class-AB control | MPAB, MNAB (floating) | Native nfet_03v3_nvt for the NMOS half, so each bias stack holds one VGS and a small native VGS. The mirror side has no floating source: MN5 drains into the mirror's gate x1. |
 | Class-AB bias stacks | MPD1, MPD2, MNDS and MND1, MND2, MPDS | Each stack replicates one output device and one floating device. |
 | Output | MPO (pfet_01v8_lvt), MNO (nfet_01v8_lvt) | Both low-threshold, so the floating devices between their gates keep some VDS at cold corners. |
 | Compensation | CM1 (OUT to the top cascode source), CM2 (OUT to the bottom one), CG1 (OUT to xp), CG2 (OUT to yn) | CM1 and CM2 are cap_mim_m3_1 cells of 20 x 20 um, repeated with m. CG1 and CG2 are one 11 x 11 um cell each, about 0.25 pF. |
@@ -38,7 +38,7 @@ A diode whose VGS, and so VDS, falls below the tables' first VDS row of 0.1 V is
 
 ## Predictions
 
-Gain is the DC value of the loop model. GBW and phase margin come from its 0 dB crossing. The loop model is a nodal small-signal model of the output side's two cascode source nodes, the joined output gates and the output, with both Miller capacitors, the gate capacitors and the output's gate-drain feedthrough, and the real load. The mirror side adds its two cascode sources and the mirror's gate x1, joined with y1. Half of each pair's signal reaches the output only through the mirror, and the gates of MP3 and MP4 (157 fingers each) put a pole there not far above the crossing. Without the mirror side the model read GBW 9 to 24% high (worst at ff_cold) and the phase margin 10 to 15 degrees high. The poles follow from solving the model, so GBW is never taken as gm_in / (2 pi Cm).
+Gain is the DC value of the loop model. GBW and phase margin come from its 0 dB crossing. The loop model is a nodal small-signal model of the output side's two cascode source nodes, the joined output gates and the output, with both Miller capacitors, the gate capacitors and the output's gate-drain feedthrough, and the real load. The mirror side adds its two cascode sources and the mirror's gate x1, into which both of its cascodes drain. Half of each pair's signal reaches the output only through the mirror, and the gates of MP3 and MP4 (157 fingers each) put a pole there not far above the crossing. Without the mirror side the model read GBW 9 to 24% high (worst at ff_cold) and the phase margin 10 to 15 degrees high. The poles follow from solving the model, so GBW is never taken as gm_in / (2 pi Cm).
 
 Input noise at 1 kHz and 100 kHz sums the pair devices and the summing-stage sources and sinks, each as 4kT gamma gm (1 + (fco / f)^ef) from the tables and referred to the input by gm_in squared. The report prints each device's share in that form and in the letter's form 4kT gamma / gm (1 + fco / f).
 
@@ -94,20 +94,26 @@ cmsweep holds the output at mid-supply, so its phase margin did not cover a foll
 
 ## Phase-margin gate
 
-The loop model reads the phase margin 4.4 to 6.8 degrees above the schematic, and extraction lowers it further. `make netlist` therefore ends by simulating cmsweep on the schematic at ff_hot and ff_cold through `signoff sim --schematic`, and adds one Miller cell to each cascode path until the lower simulated margin is at least 60 degrees, in at most four rounds. A design that still misses is not written, and the message gives each round's figures. The schematic carries the junction areas of the row generator (`doc/layout.md`).
+The loop model reads the phase margin 4.4 to 6.8 degrees above the schematic, and extraction lowers it further. `make netlist` therefore ends by simulating cmsweep on the schematic at ff_hot and ff_cold through `signoff sim --schematic`, with the output held at 0.2 V, at mid-supply and at 1.3 V, and adds one Miller cell to each cascode path until the lowest simulated margin of the six cases is at least 60 degrees, in at most four rounds. A design that still misses is not written, and the message gives each round's figures. The schematic carries the junction areas of the row generator (`doc/layout.md`).
 
-In the CI run of commit 6a9f48e the gate added one cell:
+In the CI run of the commit that carries this note the gate added one cell. The model reads the margin with the output at mid-supply, and the simulation the lowest of the three output levels, which is 1.3 V at ff_hot:
 
 | Miller cells a path | ff_hot model (deg) | ff_hot simulated (deg) | ff_cold model (deg) | ff_cold simulated (deg) |
 |---|---|---|---|---|
-| 3 | 65.11 | 58.31 | 64.03 | 58.88 |
-| 4 | 72.25 | 66.98 | 71.72 | 67.29 |
+| 3 | 65.24 | 50.61 | 63.52 | 56.82 |
+| 4 | 72.50 | 60.68 | 71.47 | 65.21 |
 
-With four cells the lowest GBW on the schematic is 2.22 MHz at ss_cold against the limit of 2 MHz, from 2.85 MHz with three, and the sizer's prediction is 2.36 MHz at ss_hot against its own target of 1.25 times the limit. With the output held at 1.3 V the margin at ff_hot rose from 51.8 to 60.6 degrees. The gain there is still 68.0 dB against the row's 75, which stays listed as `bench:cmsweep_output_at_mid_supply`.
+With the output at mid-supply alone, as in the CI run of commit 6a9f48e before the rows pm_output and gain_output, the same gate read 58.31 and 66.98 degrees at ff_hot.
+
+With four cells the lowest GBW on the schematic is 2.22 MHz at ss_cold against the limit of 2 MHz, from 2.85 MHz with three, and the sizer's prediction is 2.36 MHz at ss_hot against its own target of 1.25 times the limit. With the output held at 1.3 V the margin at ff_hot rose from 51.8 to 60.7 degrees. The gain there is 68.0 dB, which the project's stretch row gain_output prints against 75.
+
+## The mirror side without a floating source
+
+The mirror side has no floating source, and MN5 drains straight into the mirror's gate x1. The sinks and the mirror fix the current of that branch, so an element between x1 and y1 could only set a voltage. x1 sits one VSG of the standard-threshold MP3 below VDD, 0.2 to 0.33 V under the output PMOS's gate at tt, so a floating source biased from the class-AB stacks (MPF and MNF, as built until commit 4b88422) left its PMOS under 1.2 uA at every corner (5.6 nA at tt and 0.75 V) and its native NMOS in triode at the cold corners, with VDS of 6.5 to 16.6 mV. With both removed, every row, the offset (1.134 mV of sigma at tt against 1.133) and the step read the same on the schematic at the nine corners, the lowest phase margin rises by 0.1 to 0.2 degrees, MN5 keeps 12 mV more at sf_cold, and 22 fingers, a well of their own and a native device are saved. A bias of its own for MPF (a replica stack of MP3 and MPF) was tried too: MPF then carried 1.1 to 3.0 uA at tt but in triode, still nothing at the cold corners, and Iq rose by 3.1 uA at ff_hot. These figures are from `signoff sim --schematic` on the netlist of commit 4b88422 and its variants.
 
 ## Wiring estimate
 
-The extracted block adds the capacitance of its wires to every node, and the loop model knew only the devices. `make netlist` therefore sizes once, builds every group in memory, places the groups in the floorplan (`doc/layout.md`), and gives each net that joins two or more groups the capacitance of a met2 wire as long as the half-perimeter of those groups' centres. The loop model adds these on its nodes (tn1, tn2, bn1, bn2, x1 with y1, xp with yn, and OUT), and the sizer chooses the Miller count and predicts every corner again, once. The sizing report lists the estimate of every net and the lowest GBW and phase margin at every corner without and with it.
+The extracted block adds the capacitance of its wires to every node, and the loop model knew only the devices. `make netlist` therefore sizes once, builds every group in memory, places the groups in the floorplan (`doc/layout.md`), and gives each net that joins two or more groups the capacitance of a met2 wire as long as the half-perimeter of those groups' centres. The loop model adds these on its nodes (tn1, tn2, bn1, bn2, x1, xp with yn, and OUT), and the sizer chooses the Miller count and predicts every corner again, once. The sizing report lists the estimate of every net and the lowest GBW and phase margin at every corner without and with it.
 
 ## Survivors of a random draw
 
@@ -120,11 +126,25 @@ Twelve structural mutations of the sized netlist of commit 0a52047 (seed 2026122
 | MFVSW with twice its fingers | worse | MNM2 is left 12 to 25 mV from triode at the hand-over at sf_cold and ss_cold in place of 90 to 104 mV, and in triode at ss_cold_low_rc. Iq at ff_hot reaches 198.1 uA against 200 |
 | MCVSW's gate on vbabp, so vsw loses its capacitor | benign | the same as MCVSW removed, to three digits |
 
-The three that are worse pass every row, so each is a listed miss (`bench:survivor_*` in `signoff/pending`) with a strict xfail in `tests/test_survivors.py`. `tests/cases/survivors/handover.sp` sweeps the common mode and prints the hand-over and the spare voltage of the mirror at the hand-over and of the tail at 1.5 V. It reads the two MFVSW mutations under 50 mV and the built netlist above it at ss_cold, sf_cold and ff_hot, but no row reads it.
+The three that were worse passed every row, so each was listed (`bench:survivor_*` in `signoff/pending`) with a strict xfail in `tests/test_survivors.py`. MS2A's gate on nsw is still listed. `tests/cases/survivors/handover.sp` sweeps the common mode and prints the hand-over and the spare voltage of the mirror at the hand-over and of the tail at 1.5 V. It reads the two MFVSW mutations under 50 mV and the built netlist above it at ss_cold, sf_cold and ff_hot, but no row reads it.
 
 MCVSW is dropped. Without it every corner and crossing still meets every row, the phase margin rises by 0.9 to 1.8 degrees at the hot corners, and the step still settles at every corner (304 against 353 ns at fs_hot). The overshoot of the 0.5 V step grows from 5.16% to 6.70% at ff_hot and from 1.64% to 3.24% at ss_hot_low_rc, and vsw is kicked 344 mV peak to peak during the step against 78 mV, recovering within about 1 us. It saves 40 fingers of 2 by 8 um, 640 um2 of gate and about 1,000 um2 once drawn with its ring. These figures are from `signoff sim` on the netlist of commit 0a52047 with MCVSW removed.
 
-The same runs found that a follower at ff_hot has less phase margin with its output away from mid-supply, where cmsweep holds it. With the output held at 1.3 V (cmsweep's parameter out_frac = 0.8667) the margin is 51.8 degrees at ff_hot against the row's 55, on the netlist without MCVSW. It is listed as `bench:cmsweep_output_at_mid_supply`.
+The same runs found that a follower at ff_hot has less phase margin with its output away from mid-supply, where cmsweep holds it. With the output held at 1.3 V (cmsweep's parameter out_frac = 0.8667) the margin is 51.8 degrees at ff_hot against the row's 55, on the netlist without MCVSW. The row pm_output of the project now holds the margin there, and the phase-margin gate reads it (above).
+
+A second draw of twelve structural mutations of the netlist of commit 60191be (seed 20261226) left seven that passed every binding row. Each was judged here with `signoff sim --schematic` on the netlist of commit 4b88422 with the mutation, at tt, ss_cold, ss_hot, ff_hot and sf_hot for the binding rows and at the nine corners for the margins check (`benches/margins.sp`).
+
+| Mutation | Verdict | What decides it |
+|---|---|---|
+| MS2F as pfet_01v8 in place of pfet_01v8_lvt | worse, listed | the block starts 0.85 us after the ramp at ss_cold against 0.55 us |
+| MCVBABN's gate on nsu1 in place of vbabn | worse, listed | 1.15 us at ss_cold. vbabn then has no capacitor, and the step reads as built to four digits at tt, ss_hot, ff_cold and fs_hot |
+| MPF removed | benign, adopted | no figure moved, which led to the mirror side's change above |
+| CG2 at two units in place of one | worse, listed | GBW 2.146 MHz at ss_cold against 2.217, phase margin 66.12 degrees at ff_hot against 66.97 |
+| MFVBPC at L = 2 um in place of 4 um | worse, listed | MP6 keeps 54.0 mV from triode at fs_hot against 131 mV, and the lowest gain rises to 78.5 dB |
+| MCVBABN at L = 16 um in place of 8 um | benign | start-up 0.65 us at ss_cold against 0.55 us, and every other figure as built |
+| MS2F's gate on tn2 in place of VSS | worse, listed | 1.0 us at ss_cold, and iq 1.3 uA lower at ff_hot |
+
+The two MFVSW mutations of the first draw are now caught by the margins check (`tests/test_margins.py::test_the_check_catches_a_moved_switch_bias`): MPT keeps 6.3 to 20.8 mV at a common mode of 1.5 V with MFVSW at half its fingers, and MNM2 -11.8 mV at sf_cold with it doubled.
 
 ## Known limits of the model
 
