@@ -146,11 +146,11 @@ The review of the phase-margin gate and the random draw found four more items (R
    * - R1
      - The phase margin with the output away from mid-supply
      - the project's row pm_output (cmsweep with the output held at 0.2 V and 1.3 V, at least 55 degrees) and the stretch row gain_output in ``signoff run``. ``tests/test_pm_gate.py::test_a_margin_of_59_9_at_one_output_level_is_not_written``, ``test_the_worst_output_level_is_read`` and ``test_a_run_missing_an_output_level_fails`` for the gate, which reads ff_hot and ff_cold at all three levels
-     - pm_output is met on the schematic at every corner, 60.7 degrees at ff_hot with the output at 1.3 V as its lowest, and the gate added one Miller cell (50.6 to 60.7 degrees at ff_hot). gain_output misses at every corner, 66.5 dB at fs_hot and 1.3 V, and is listed as stretch:gain_output (``doc/sizer.md``)
+     - pm_output is met on the schematic at every corner, 60.7 degrees at ff_hot with the output at 1.3 V as its lowest, and the gate added one Miller cell (50.6 to 60.7 degrees at ff_hot). gain_output misses at every corner, 66.5 dB at fs_hot and 1.3 V, and is listed as stretch:gain_output (``doc/sizer.md``). Figures from ``signoff run`` in the CI run of commit f474693
    * - R2
      - Saturation margins as a check
      - ``make margins`` in ``make report`` (``benches/margins.sp`` at nine corners, ``jurna/check/margins.py``), ``tests/test_margins.py::test_a_margin_just_under_50_mv_fails_and_just_over_passes``, ``test_the_least_between_corners_in_either_order``, ``test_the_mnm2_margin_agrees_with_a_hand_reading_at_tt`` and ``test_the_check_catches_a_moved_switch_bias``
-     - every device keeps 50 mV at every corner but MP1 and MP2 at fs_hot with the common mode at 0 V (30.3 and 28.9 mV), listed as bench:margins_mp1 and bench:margins_mp2. The next least is MNM2 at 54.1 mV (sf_cold). The check catches both MFVSW mutations of the first draw, whose pending rows are gone
+     - every device keeps 50 mV at every corner but MP1 and MP2 at fs_hot with the common mode at 0 V (30.3 and 28.9 mV), listed as bench:margins_mp1 and bench:margins_mp2. The next least is MNM2 at 54.1 mV (sf_cold). The check catches both MFVSW mutations of the first draw, whose pending rows are gone. Figures from ``make margins`` in the CI run of commit f474693
    * - R3
      - Seven survivors of the second draw
      - runs of every binding row at five corners and of the margins check at nine on each mutation (``doc/sizer.md``, survivors of a random draw)

@@ -85,7 +85,7 @@ MNM2 sits in triode at a common mode of 0 V, where it carries no current, and th
 
 `tests/test_margins.py` compares the deck's MNM2 margin at tt with a hand reading of v(xdut.sn) and MNM2's VDSAT at the same common mode, within 0.5 mV. It also runs the check on the two surviving mutants of `tests/test_survivors.py` that move the switch's bias. With MFVSW at half its fingers MPT keeps 6.3 to 20.8 mV with the common mode at 1.5 V (6.3 mV at ff_hot), and at double MNM2 falls to -11.8 mV at sf_cold (0.425 V), so the check catches both.
 
-On the built netlist the P pair misses the limit at the bottom of the common-mode range, listed as bench:margins_mp1 and bench:margins_mp2. MP1 and MP2 keep 30.3 and 28.9 mV at fs_hot with the common mode at 0 V, and about 80 mV at ff_hot, because the fast PMOS needs a VSG of only 0.40 V there and leaves 0.15 V across the pair device against a VDSAT of 0.12 V. The bottom node bn sits at 0.246 V, set by vbnc less the bottom cascode's VGS at its least current. Every other device keeps at least 54.1 mV (MNM2 at sf_cold). With the feeder of vbnc at 9 fingers in place of 12, every device keeps 53 mV or more at every corner, but the sizer feeds its bias stacks in whole units of 4 fingers. The sizer's vbnc window now takes the cascode's VGS at its least current for the P pair's side and at its most for the sink's, and 50 mV on both, but it still reads fs_hot about 25 mV above the simulation. These figures are from `make margins` on the netlist with MPF removed, on the commit that carries this note.
+On the built netlist the P pair misses the limit at the bottom of the common-mode range, listed as bench:margins_mp1 and bench:margins_mp2. MP1 and MP2 keep 30.3 and 28.9 mV at fs_hot with the common mode at 0 V, and about 80 mV at ff_hot, because the fast PMOS needs a VSG of only 0.40 V there and leaves 0.15 V across the pair device against a VDSAT of 0.12 V. The bottom node bn sits at 0.246 V, set by vbnc less the bottom cascode's VGS at its least current. Every other device keeps at least 54.1 mV (MNM2 at sf_cold). With the feeder of vbnc at 9 fingers in place of 12, every device keeps 53 mV or more at every corner, but the sizer feeds its bias stacks in whole units of 4 fingers. The sizer's vbnc window now takes the cascode's VGS at its least current for the P pair's side and at its most for the sink's, and 50 mV on both, but it still reads fs_hot about 25 mV above the simulation. These figures are from `make margins` in the CI run of commit f474693, and the 9-finger feeder from `signoff sim` of the margins bench on that netlist with MFVBNC changed.
 
 ## Noise shares
 

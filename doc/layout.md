@@ -45,7 +45,7 @@ Every row is centred on the block's axis, so both halves of a row pair lie at mi
 
 ## The groups
 
-Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.area_um2`) in the CI run of commit 6a9f48e for the first six groups, and of a local `make layout` and `signoff run --only drc,lvs,pex` on the sizing of that commit for class_ab, output, bias and decap. The sizes of this table follow from the sizing, so a later sizing changes them.
+Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.area_um2`) in the CI run of commit f474693. The sizes of this table follow from the sizing, so a later sizing changes them.
 
 | Group | Devices (fingers, L) | Rows | Size (um) | Area (um2) |
 |---|---|---|---|---|

@@ -39,8 +39,8 @@ Each capacitor is written with its summing node first (`XCM1 tn2 OUT sky130_fd_p
 
 ## Results
 
-The plate is 67.0 x 65.6 um and the boundary 69.4 x 68.0 um (4,719 um2), against 3,442 um2 of capm. `signoff run signoff/r2r_opamp.toml --only drc,lvs,pex` passes the cell in DRC (both decks), LVS (4 devices and 5 ports) and extraction.
+The plate is 67.0 x 65.6 um and the boundary 69.4 x 68.0 um (4,719 um2), against 3,442 um2 of capm. `signoff run` in the CI run of commit f474693 passes the cell in DRC (both decks), LVS (4 devices and 5 ports) and extraction.
 
-Extraction adds 425.5 fF of wiring, most of it 152 fF from OUT to each of tn2 and bn2, which is about 4.7% of CM1 and of CM2. Magic's extraction counts the met4 over each capm as met4 over met3, so the coupling grows with the met4 area. One 20 x 20 um unit extracts 37 fF with a full met4 plate and 6 fF with a 2 um met4 strip and its vias alone.
+Extraction adds 425.5 fF of wiring (miller.wiring_fF in the same run), most of it 152 fF from OUT to each of tn2 and bn2, which is about 4.7% of CM1 and of CM2. Magic's extraction counts the met4 over each capm as met4 over met3, so the coupling grows with the met4 area. One 20 x 20 um unit, extracted alone with Magic outside signoff, gives 37 fF with a full met4 plate and 6 fF with a 2 um met4 strip and its vias alone. This stands listed as layout:miller_met4_coupling.
 
 The project's layout check reads transistors only, so `make layout-check` leaves `miller` out.

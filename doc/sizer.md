@@ -96,7 +96,7 @@ cmsweep holds the output at mid-supply, so its phase margin did not cover a foll
 
 The loop model reads the phase margin 4.4 to 6.8 degrees above the schematic, and extraction lowers it further. `make netlist` therefore ends by simulating cmsweep on the schematic at ff_hot and ff_cold through `signoff sim --schematic`, with the output held at 0.2 V, at mid-supply and at 1.3 V, and adds one Miller cell to each cascode path until the lowest simulated margin of the six cases is at least 60 degrees, in at most four rounds. A design that still misses is not written, and the message gives each round's figures. The schematic carries the junction areas of the row generator (`doc/layout.md`).
 
-In the CI run of the commit that carries this note the gate added one cell. The model reads the margin with the output at mid-supply, and the simulation the lowest of the three output levels, which is 1.3 V at ff_hot:
+In the CI run of commit f474693 the gate added one cell. The model reads the margin with the output at mid-supply, and the simulation the lowest of the three output levels, which is 1.3 V at ff_hot:
 
 | Miller cells a path | ff_hot model (deg) | ff_hot simulated (deg) | ff_cold model (deg) | ff_cold simulated (deg) |
 |---|---|---|---|---|
