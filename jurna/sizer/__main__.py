@@ -42,9 +42,9 @@ def progress(bench):
 
 
 def finish_netlist(data, design, results, limits, header, paths, predict, gate=None):
-    """Writes the pair schematics beside the netlist just written and runs
-    the phase margin gate, which rewrites the netlist and sizing.json after
-    each added cell, and the report at the end. A stop removes the netlist
+    """Writes the drawn cells' schematics beside the netlist just written
+    and runs the phase margin gate, which rewrites the netlist, sizing.json
+    and the schematics after each added cell, and the report at the end. A stop removes the netlist
     and sizing.json. Returns the final results."""
     netlist, sizing, report = map(Path, paths)
 

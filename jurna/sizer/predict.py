@@ -55,7 +55,7 @@ class CornerModel:
         self.resistance = resistor_ohms(passives, corner.res, corner.temp, design.resistor)
         self.capacitance = capacitance
         self.gate_capacitance = gate_capacitance        # from the output to each output gate
-        self.wiring = dict(getattr(design, "wiring", {}) or {})
+        self.wiring = dict(design.wiring)
         self.unit_n, self.unit_p = core_currents(table, design.devices, self.resistance, self.vdd, self.temp)
         self.points = {}
         self.off_grid = {}
