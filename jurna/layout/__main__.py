@@ -17,40 +17,19 @@ def load_pairs(path):
     same entries (the tests' own cases)."""
     path = Path(path)
     if path.suffix == ".json":
-        try:
-            data = json.loads(path.read_text())["pairs"]
-        except KeyError:
-            raise GroupError(f"{path} has no pairs: run make netlist") from None
+        data = sizing_part(path, "pairs")
     else:
         data = tomllib.loads(path.read_text())
     return [PairSpec(name=name, **values) for name, values in data.items()]
 
 
-def load_groups(path):
+def sizing_part(path, key):
+    """One entry of the sizer's sizing.json."""
     path = Path(path)
     try:
-        devices = json.loads(path.read_text())["devices"]
+        return json.loads(path.read_text())[key]
     except (KeyError, json.JSONDecodeError):
-        raise GroupError(f"{path} holds no devices: run make netlist") from None
-    return group_specs(devices)
-
-
-def load_capacitors(path):
-    path = Path(path)
-    try:
-        entries = json.loads(path.read_text())["capacitors"]
-    except (KeyError, json.JSONDecodeError):
-        raise GroupError(f"{path} holds no capacitors: run make netlist") from None
-    return array_spec(entries)
-
-
-def load_resistor(path):
-    path = Path(path)
-    try:
-        entry = json.loads(path.read_text())["resistor"]
-    except (KeyError, json.JSONDecodeError):
-        raise GroupError(f"{path} holds no resistor: run make netlist") from None
-    return resistor_spec(entry)
+        raise GroupError(f"{path} holds no {key}: run make netlist") from None
 
 
 def main(argv=None):
@@ -66,23 +45,23 @@ def main(argv=None):
         for spec in load_pairs(args.pairs):
             gds, spice = write_pair(spec, args.gds, args.netlist)
             print(f"{spec.name}: {gds} {spice}")
-        for spec in load_groups(args.groups) if args.groups else []:
+        for spec in group_specs(sizing_part(args.groups, "devices")) if args.groups else []:
             gds, spice = write_group(spec, args.gds, args.netlist)
             print(f"{spec.name}: {gds} {spice}")
         if args.capacitors:
-            spec = load_capacitors(args.capacitors)
+            spec = array_spec(sizing_part(args.capacitors, "capacitors"))
             gds, spice = write_array(spec, args.gds, args.netlist)
             print(f"{spec.name}: {gds} {spice}")
         if args.groups:
-            spec = load_resistor(args.groups)
+            spec = resistor_spec(sizing_part(args.groups, "resistor"))
             gds, spice = write_resistor(spec, args.gds, args.netlist)
             print(f"{spec.cell}: {gds} {spice}")
         if args.matches:
             if not args.groups:
                 raise GroupError("--matches needs --groups")
-            data = json.loads(Path(args.groups).read_text())
+            table = match_table(sizing_part(args.groups, "devices"), sizing_part(args.groups, "pairs"))
             Path(args.matches).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.matches).write_text(json.dumps(match_table(data["devices"], data["pairs"]), indent=1) + "\n")
+            Path(args.matches).write_text(json.dumps(table, indent=1) + "\n")
             print(f"matches: {args.matches}")
     except (KitError, GroupError, TypeError, OSError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)

@@ -194,18 +194,11 @@ def draw(placed, gds_dir, block_name="r2r_opamp_placed"):
                                (outer.left, inner.top, outer.right, outer.top),
                                (outer.left, inner.bottom, inner.left, inner.top),
                                (inner.right, inner.bottom, outer.right, inner.top)):
-            top.box(MET4, x1, y1, x2, y2)
+            top.box(ly.MET4, x1, y1, x2, y2)
     for net, side in PINS.items():
         x, y = pin_place(placed, block, net, side)
-        top.box(MET4, x, y, x + PIN, y + PIN)
-        top.box(MET4_PIN, x, y, x + PIN, y + PIN)
-        top.cell.shapes(layout.layer(*MET4_LABEL)).insert(kdb.Text(net, kdb.Trans(x + PIN // 2, y + PIN // 2)))
+        top.pin(ly.MET4, net, x, y, x + PIN, y + PIN)
     return layout, top.cell, block
-
-
-MET4 = (71, 20)
-MET4_PIN = (71, 16)
-MET4_LABEL = (71, 5)
 
 
 def pin_place(placed, block, net, side):

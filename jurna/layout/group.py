@@ -612,13 +612,18 @@ def schematic(spec, generator="jurna.layout.group"):
 
 def write_group(spec, gds_dir, spice_dir, generator="jurna.layout.group"):
     layout, cell = build_group(spec)
-    gds = Path(gds_dir) / f"{spec.name}.gds"
-    spice = Path(spice_dir) / f"{spec.name}.spice"
+    return write_cell(layout, cell, spec.name, schematic(spec, generator), gds_dir, spice_dir)
+
+
+def write_cell(layout, cell, name, text, gds_dir, spice_dir):
+    """The cell's GDS, with only its top cell left, and its schematic."""
+    gds = Path(gds_dir) / f"{name}.gds"
+    spice = Path(spice_dir) / f"{name}.spice"
     gds.parent.mkdir(parents=True, exist_ok=True)
     spice.parent.mkdir(parents=True, exist_ok=True)
     prune(layout, cell)
     layout.write(str(gds))
-    spice.write_text(schematic(spec, generator))
+    spice.write_text(text)
     return gds, spice
 
 

@@ -1,11 +1,10 @@
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
 from . import layers as ly
-from .group import GroupError
+from .group import GroupError, write_cell
 
 CELL = "miller"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -378,11 +377,5 @@ def schematic(spec):
 
 
 def write_array(spec, gds_dir, spice_dir, clearance=PLATE_CLEARANCE):
-    layout, _ = build_array(spec, clearance)
-    gds = Path(gds_dir) / f"{spec.name}.gds"
-    spice = Path(spice_dir) / f"{spec.name}.spice"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    spice.write_text(schematic(spec))
-    return gds, spice
+    layout, cell = build_array(spec, clearance)
+    return write_cell(layout, cell, spec.name, schematic(spec), gds_dir, spice_dir)

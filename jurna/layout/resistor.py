@@ -1,9 +1,8 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import layers as ly
-from .group import GroupError, prune, size_of
+from .group import GroupError, size_of, write_cell
 from .ring import draw_ring
 
 MODEL = "sky130_fd_pr__res_high_po"
@@ -199,11 +198,4 @@ def schematic(spec, generator="jurna.layout.resistor"):
 
 def write_resistor(spec, gds_dir, spice_dir):
     layout, cell = build_resistor(spec)
-    gds = Path(gds_dir) / f"{spec.cell}.gds"
-    spice = Path(spice_dir) / f"{spec.cell}.spice"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    prune(layout, cell)
-    layout.write(str(gds))
-    spice.write_text(schematic(spec))
-    return gds, spice
+    return write_cell(layout, cell, spec.cell, schematic(spec), gds_dir, spice_dir)
