@@ -150,7 +150,7 @@ def test_the_ratio_pattern_centroids_by_hand(tmp_path):
     layout, _ = build_group(RATIO, blocks)
     path = tmp_path / "ratio.gds"
     layout.write(str(path))
-    keys = {"MB1": DeviceKey("NMOS", "vbn", {"vbn", "VSS"}), "MB2": DeviceKey("NMOS", "vbn", {"vbp", "nr"})}
+    keys = {"MB1": DeviceKey("NMOS", "vbn", {"vbn", "VSS"}, 1), "MB2": DeviceKey("NMOS", "vbn", {"vbp", "nr"}, 4)}
     result = check_gds(path, [keys])
     assert result.failures == []
     diff = region(layout, ly.DIFF).bbox()

@@ -1,3 +1,4 @@
+import math
 import re
 import subprocess
 
@@ -142,8 +143,10 @@ def test_a_long_pair_folds():
 # CENTROIDS
 
 def keys(spec, match):
+    common = math.gcd(*(spec.device(name).fingers for name in match))
     return {name: DeviceKey("PMOS" if spec.device(name).pmos else "NMOS", spec.device(name).gate,
-                            {spec.device(name).drain, spec.device(name).source}) for name in match}
+                            {spec.device(name).drain, spec.device(name).source}, spec.device(name).fingers // common)
+            for name in match}
 
 
 def drawn(tmp_path, spec, counts=None):

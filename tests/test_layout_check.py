@@ -1,5 +1,6 @@
 import json
 import random
+import re
 from pathlib import Path
 
 import pytest
@@ -268,9 +269,11 @@ def test_mirror_passes(tmp_path):
 
     ok, lines, _ = run([str(mirror(tmp_path))], {"switch_mirror": MIRROR_MATCH})
     assert ok, lines
-    assert lines[:2] == [
+    assert lines[:3] == [
         "switch_mirror match 1: centroid offset MNM2 against MNM1: dx +0.0 nm, dy +0.0 nm",
-        "pass switch_mirror: centroids of 1 match, end dummies and guard rings"]
+        "switch_mirror match 1: gate area MNM2 0.6 um2 against MNM1 0.6 um2, ratio 1:1",
+        "pass switch_mirror: centroids and gate areas of 1 match, gate nets in their rows, "
+        "end dummies and guard rings"]
 
 
 # The two sides share their gate, so only the drains tell them apart.
@@ -307,17 +310,22 @@ def test_mirror_offset_at_limit_passes(tmp_path, shift, finger, sign):
 
 # RATIO MATCHES
 
-@pytest.mark.parametrize("rows", [["DBBAABBD"], ["DBBABBD"] * 3],
+def ratio_match(first, other):
+    return [{"MNM1": DeviceKey("NMOS", "nsw", {"VSS", "a"}, first),
+             "MNM2": DeviceKey("NMOS", "nsw", {"VSS", "b"}, other)}]
+
+
+@pytest.mark.parametrize("rows, units", [(["DBBAABBD"], 2), (["DBBABBD"] * 3, 4)],
                          ids=["1to2", "3to12"])
-def test_ratio_symmetric_passes(tmp_path, rows):
-    result = check_gds(mirror(tmp_path, rows=rows), MIRROR_MATCH)
+def test_ratio_symmetric_passes(tmp_path, rows, units):
+    result = check_gds(mirror(tmp_path, rows=rows), ratio_match(1, units))
     assert result.failures == []
     assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
 
 
 def test_ratio_asymmetric_fails(tmp_path):
     # A at fingers 1 and 2, B at 3 to 6, so the B centroid lies 3 pitches right
-    result = check_gds(mirror(tmp_path, rows=["DAABBBBD"]), MIRROR_MATCH)
+    result = check_gds(mirror(tmp_path, rows=["DAABBBBD"]), ratio_match(1, 2))
     assert result.offsets == {("MNM1", "MNM2"): (4500.0, 0.0)}
     assert result.failures == [
         "centroid of MNM2 lies +4500.0 nm, +0.0 nm from MNM1, over 5 nm"]
@@ -531,7 +539,9 @@ def test_mixed_kinds_with_matches(tmp_path, outer_ring):
 
 
 def test_mixed_kinds_ratio_off(tmp_path):
-    result = check_gds(mixed(tmp_path, pmos_rows=("DCCEEEED",)), MIXED)
+    matches = [MIXED[0], {"MP1": DeviceKey("PMOS", "vbp", {"VDD", "p1"}, 1),
+                          "MP2": DeviceKey("PMOS", "vbp", {"VDD", "p2"}, 2)}]
+    result = check_gds(mixed(tmp_path, pmos_rows=("DCCEEEED",)), matches)
     assert result.offsets[("MP1", "MP2")] == (4500.0, 0.0)
     assert result.failures == ["centroid of MP2 lies +4500.0 nm, +0.0 nm from MP1, over 5 nm"]
 
@@ -559,7 +569,7 @@ def test_generated_pairs_with_matches(tmp_path):
 
 def matches_json(matches):
     return {cell: [{name: {"kind": key.kind, "gate": key.gate,
-                           "diffusions": sorted(key.diffusions)}
+                           "diffusions": sorted(key.diffusions), "units": key.units}
                     for name, key in match.items()} for match in cell_matches]
             for cell, cell_matches in matches.items()}
 
@@ -574,8 +584,9 @@ def test_matches_file(tmp_path):
     report = tmp_path / "report.txt"
     assert main([str(pair), str(group), "--matches", str(path), "--report", str(report)]) == 0
     lines = report.read_text().splitlines()
-    assert "pass pair_syn: centroids, end dummies and guard ring" in lines
-    assert "pass switch_mirror: centroids of 1 match, end dummies and guard rings" in lines
+    assert "pass pair_syn: centroids and gate areas, end dummies and guard ring" in lines
+    assert ("pass switch_mirror: centroids and gate areas of 1 match, gate nets in their rows, "
+            "end dummies and guard rings") in lines
 
     # The same cell under the rule for pairs fails on its one gate net
     assert main([str(pair), str(group)]) == 1
@@ -588,8 +599,8 @@ def test_matches_for_cell_not_given(tmp_path):
     assert "FAIL switch_mirror: matches are given but no GDS of this cell was checked" in lines
 
 
-GOOD_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "a"]}
-OTHER_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "b"]}
+GOOD_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "a"], "units": 1}
+OTHER_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "b"], "units": 1}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -612,11 +623,23 @@ OTHER_DEVICE = {"kind": "NMOS", "gate": "nsw", "diffusions": ["VSS", "b"]}
     (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(
         OTHER_DEVICE, diffusions=["VSS", "a", "b"])}]}), "a list of one or two nets"),
     (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": {"kind": "NMOS",
-                                                                  "gate": "nsw"}}]}),
-     "expected kind, gate and diffusions"),
+                                                                  "gate": "nsw", "units": 1}}]}),
+     "expected kind, gate, diffusions and units"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": {
+        key: value for key, value in OTHER_DEVICE.items() if key != "units"}}]}),
+     "expected kind, gate, diffusions and units"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(OTHER_DEVICE, units=0)}]}),
+     "must be a whole number of at least 1"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(OTHER_DEVICE, units="4")}]}),
+     "must be a whole number of at least 1"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(OTHER_DEVICE, units=1.5)}]}),
+     "must be a whole number of at least 1"),
+    (json.dumps({"switch_mirror": [{"MNM1": GOOD_DEVICE, "MNM2": dict(OTHER_DEVICE, units=True)}]}),
+     "must be a whole number of at least 1"),
 ], ids=["missing", "empty", "truncated", "binary", "list", "cell-object", "match-string",
         "one-device", "same-device", "name-twice", "kind", "diffusion-string",
-        "three-diffusions", "no-diffusions"])
+        "three-diffusions", "no-diffusions", "no-units", "zero-units", "string-units",
+        "fraction-units", "boolean-units"])
 def test_bad_matches_file(tmp_path, capsys, text, message):
     path = tmp_path / "matches.json"
     if text is not None:
@@ -666,3 +689,161 @@ def test_gate_with_one_side_with_matches(tmp_path):
     ok, lines, _ = run([str(tmp_path / "switch_mirror.gds")], {"switch_mirror": MIRROR_MATCH})
     assert not ok
     assert "does not extract" in lines[0]
+
+
+# GATE AREAS
+# One finger of A at L = 400 nm is the smallest gate, so B's four fingers may
+# grow by less than 100 nm each. 490 nm misses by 360 nm x W and passes, and
+# 500 nm misses by exactly one finger and fails. The swapped lengths put the
+# smallest finger on B.
+
+@pytest.mark.parametrize("lengths, passes", [
+    ({"A": 400, "B": 490}, True), ({"A": 400, "B": 500}, False),
+    ({"A": 490, "B": 400}, True), ({"A": 500, "B": 400}, False)],
+    ids=["b-under", "b-one-finger", "a-under", "a-one-finger"])
+def test_gate_areas_of_a_one_to_one_match(tmp_path, lengths, passes):
+    block = Block("NMOS", ABBA, MIRROR, "VSS", lengths=lengths)
+    path = write_group_gds(tmp_path / "switch_mirror.gds", [block], name="switch_mirror")
+    result = check_gds(path, MIRROR_MATCH)
+    assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
+    if passes:
+        assert result.failures == []
+    else:
+        assert len(result.failures) == 1
+        assert result.failures[0].startswith("gate area of MNM2 is ")
+        assert "a miss of one finger (0.4 um2) or more" in result.failures[0]
+
+
+# Two A fingers in the middle and three B fingers on each side share one
+# centroid, so only the ratio tells 1:3 from the 1:4 that the match asks
+@pytest.mark.parametrize("row, units, passes", [
+    ("DBBBBAABBBBD", 4, True), ("DBBBAABBBD", 4, False), ("DBBBAABBBD", 3, True)],
+    ids=["1to4-as-1to4", "1to4-as-1to3", "1to3-as-1to3"])
+def test_gate_areas_of_a_ratio_match(tmp_path, row, units, passes):
+    result = check_gds(mirror(tmp_path, rows=[row]), ratio_match(1, units))
+    assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
+    if passes:
+        assert result.failures == []
+    else:
+        assert result.failures == [
+            "gate area of MNM2 is 0.9 um2, where its ratio 1:4 to MNM1 (0.3 um2) asks 1.2 um2, "
+            "a miss of one finger (0.15 um2) or more"]
+
+
+def test_the_ratio_is_read_from_the_first_device(tmp_path):
+    result = check_gds(mirror(tmp_path, rows=["DAAAABBAAAAD"]), ratio_match(4, 1))
+    assert result.failures == []
+    assert result.areas == {("MNM1", "MNM2"): (1_200_000, 300_000, "4:1")}
+
+
+# GATES IN MATCHED ROWS
+# C is a third net between the mirror's fingers. Its fingers sit on the
+# centre, so neither the centroids nor the gate areas move.
+
+THIRD = dict(MIRROR, C=("nsx", "VSS", "c"))
+
+
+def test_a_third_gate_in_a_matched_row_fails_with_its_place(tmp_path):
+    block = Block("NMOS", ["DABCBAD", "DBACABD"], THIRD, "VSS")
+    path = write_group_gds(tmp_path / "switch_mirror.gds", [block], name="switch_mirror")
+    result = check_gds(path, MIRROR_MATCH)
+    assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
+    places = [re.fullmatch(rf"row {number}: the finger at x (-?\d+\.\d{{3}}) um, y (-?\d+\.\d{{3}}) um "
+                           "has gate nsx, which no device of MNM1/MNM2 has", failure)
+              for number, failure in enumerate(result.failures, start=1)]
+    assert len(places) == 2 and all(places), result.failures
+    assert places[0][1] == places[1][1]
+    assert float(places[0][2]) - float(places[1][2]) == pytest.approx(3.0)
+
+
+def test_a_third_gate_in_a_row_of_its_own_passes(tmp_path):
+    block = Block("NMOS", ABBA + ["DCCD"], THIRD, "VSS")
+    path = write_group_gds(tmp_path / "switch_mirror.gds", [block], name="switch_mirror")
+    result = check_gds(path, MIRROR_MATCH)
+    assert result.failures == []
+
+
+# THE SIZED PAIR WITH GATE CONTACTS REMOVED
+# The contacts on the poly of the INP fingers in the middle row of pair_n
+# are removed, which leaves 12 of INP's 32 fingers on gates of their own.
+
+SIZED_PAIR = Path(__file__).resolve().parent / "cases" / "pair_n_sized.toml"
+
+
+@pytest.fixture(scope="module")
+def sized_pair(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sized_pair")
+    assert build_main(["--pairs", str(SIZED_PAIR), "--gds", str(folder / "gds"),
+                       "--netlist", str(folder / "netlist")]) == 0
+    return folder / "gds" / "pair_n.gds"
+
+
+def without_gate_contacts(path, out, gate):
+    import klayout.db as kdb
+    from jurna.layout.check import extract, flat, load
+
+    layout, top = load(path)
+    fingers, _ = extract(layout, top)
+    heights = sorted({finger.centre[1] for finger in fingers})
+    middle = heights[len(heights) // 2]
+    cut = [finger.box for finger in fingers if finger.gate == gate and finger.centre[1] == middle]
+    poly = flat(layout, top, ly.POLY).merged().interacting(kdb.Region(cut))
+    contacts = top.shapes(layout.layer(*ly.LICON))
+    removed = [shape for shape in contacts.each()
+               if not poly.interacting(kdb.Region(shape.polygon)).is_empty()]
+    for shape in removed:
+        contacts.erase(shape)
+    layout.write(str(out))
+    return len(cut), len(removed)
+
+
+def test_the_sized_pair_passes(sized_pair):
+    result = check_gds(sized_pair, pair_matches("NMOS"))
+    assert result.failures == []
+    assert result.areas == {("MA", "MB"): (128_000_000, 128_000_000, "1:1")}
+
+
+def test_the_sized_pair_without_12_gate_contacts_fails(sized_pair, tmp_path):
+    cut = tmp_path / "pair_n.gds"
+    assert without_gate_contacts(sized_pair, cut, "INP") == (12, 12)
+    result = check_gds(cut, pair_matches("NMOS"))
+    assert result.offsets[("MA", "MB")] == (0.0, 0.0)
+    assert result.failures[0] == ("gate area of MB is 128 um2, where its ratio 1:1 to MA (80 um2) asks "
+                                  "80 um2, a miss of one finger (4 um2) or more")
+    foreign = [failure for failure in result.failures if failure.startswith("row 2: the finger at x ")]
+    assert len(foreign) == 12
+    assert all(", which no device of MA/MB has" in failure for failure in foreign)
+
+    ok, lines, _ = run([str(cut)], {"pair_n": pair_matches("NMOS")})
+    assert not ok
+    assert lines[-1] == "LAYOUT CHECK FAIL"
+
+
+# THE BUILT GROUPS
+# Every group of build/gds against the matches that make layout wrote
+
+BUILT = Path(__file__).resolve().parents[1] / "build" / "gds"
+
+
+def test_the_built_groups_pass():
+    matches = read_matches(BUILT / "matches.json")
+    ok, lines, results = run([str(BUILT / f"{cell}.gds") for cell in matches], matches)
+    assert ok, "\n".join(lines)
+    assert {result.cell for result in results} == set(matches)
+    ratios = {pair[1]: area[2] for result in results for pair, area in result.areas.items()}
+    assert ratios["MB2"] == "1:4"
+    assert all(ratio == "1:1" for name, ratio in ratios.items() if name != "MB2")
+
+
+# The ratio of each match in the lowest terms of its finger counts
+def test_the_match_table_gives_each_ratio():
+    from jurna.layout.groups import match_table
+
+    data = json.loads((Path(__file__).resolve().parent / "cases" / "sizing_extra_feeder.json").read_text())
+    table = match_table(data["devices"], data["pairs"])
+    units = {name: device["units"] for matches in table.values() for match in matches
+             for name, device in match.items()}
+    assert (data["devices"]["MB1"]["fingers"], data["devices"]["MB2"]["fingers"]) == (3, 12)
+    assert (units["MB1"], units["MB2"]) == (1, 4)
+    assert all(count == 1 for name, count in units.items() if name != "MB2")
+    assert set(units) >= {"INP", "INN", "MNM1", "MNM2", "MP3", "MP4", "MB3", "MB4"}

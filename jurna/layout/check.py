@@ -20,6 +20,7 @@ class DeviceKey:
     kind: str                 # NMOS or PMOS
     gate: str
     diffusions: frozenset     # one or two net names
+    units: int = field(default=1, compare=False)   # the device's part of its match's ratio
 
     def __post_init__(self):
         if self.kind not in ("NMOS", "PMOS"):
@@ -36,6 +37,8 @@ class DeviceKey:
         if not 1 <= len(names) <= 2 or not all(isinstance(n, str) and n for n in names):
             raise CheckError(f"diffusions {self.diffusions!r} must be one or two net names")
         object.__setattr__(self, "diffusions", names)
+        if isinstance(self.units, bool) or not isinstance(self.units, int) or self.units < 1:
+            raise CheckError(f"units {self.units!r} must be a whole number of at least 1")
 
     def __str__(self):
         sides = " and ".join(sorted(self.diffusions))
@@ -69,6 +72,7 @@ class Result:
     # A pair's offset is keyed (A, B) and holds A - B, a match's is keyed
     # (first, other) and holds other - first, each as its failure text reads.
     offsets: dict = field(default_factory=dict)     # name pair -> (dx, dy) in nm
+    areas: dict = field(default_factory=dict)       # name pair -> (first, other) gate area in nm2, ratio
     centroids: dict = field(default_factory=dict)   # gate net or device -> (x, y) in nm
     matches: list = None                            # device names of each match
 
@@ -231,7 +235,10 @@ def judge(layout, top, matches=None):
         match_centroids(fingers, matches, result)
 
     rings = tap_rings(layers)
-    end_dummies(fingers, rings, result)
+    rows = rows_by_ring(fingers, rings, result)
+    if matches is not None:
+        foreign_gates(rows, matches, result)
+    end_dummies(rows, result)
     guard_rings(fingers, rings, layers, result)
     return result
 
@@ -309,7 +316,7 @@ def match_centroids(fingers, matches, result):
                 result.failures.append(f"{name} ({key}) is not found in the GDS"
                                        f"{found_instead(devices, key)}")
 
-        # Offsets from the first device
+        # Offsets and gate areas against the first device
         first, *others = match
         if first not in centres:
             continue
@@ -322,6 +329,42 @@ def match_centroids(fingers, matches, result):
             if over_limit(dx, dy):
                 result.failures.append(f"centroid of {name} lies {dx:+.1f} nm, {dy:+.1f} nm "
                                        f"from {first}, over {CENTROID_LIMIT_NM} nm")
+        gate_areas(devices, match, first, [name for name in others if name in centres], result)
+
+
+def gate_areas(devices, match, first, others, result):
+    """Each device's gate area against the first device's in the match's
+    ratio. A miss of one finger's area or more fails."""
+    members = [first] + others
+    finger = min(f.area for name in members for f in devices[match[name]])
+    area = {name: sum(f.area for f in devices[match[name]]) for name in members}
+    for name in others:
+        expected = area[first] * match[name].units / match[first].units
+        ratio = f"{match[first].units}:{match[name].units}"
+        result.areas[(first, name)] = (area[first], area[name], ratio)
+        if abs(area[name] - expected) >= finger:
+            result.failures.append(
+                f"gate area of {name} is {area[name] / 1e6:g} um2, where its ratio {ratio} to {first} "
+                f"({area[first] / 1e6:g} um2) asks {expected / 1e6:g} um2, a miss of one finger "
+                f"({finger / 1e6:g} um2) or more")
+
+
+def foreign_gates(rows, matches, result):
+    """A finger in a row of a match whose gate net is no gate of that
+    match's devices, such as a finger whose gate contact is gone."""
+    for number, row in enumerate(rows, start=1):
+        present = [match for match in matches
+                   if any(finger.key in match.values() for finger in row if not finger.dummy)]
+        if not present:
+            continue
+        gates = {key.gate for match in present for key in match.values()}
+        names = " and ".join("/".join(match) for match in present)
+        for finger in row:
+            if not finger.dummy and finger.gate not in gates:
+                x, y = finger.centre
+                result.failures.append(f"row {number}: the finger at x {x / 1000:.3f} um, "
+                                       f"y {y / 1000:.3f} um has gate {finger.gate}, which no "
+                                       f"device of {names} has")
 
 
 def found_instead(devices, key):
@@ -332,21 +375,26 @@ def found_instead(devices, key):
     return f", gate {key.gate} holds {key.kind} between {'; '.join(sides)}"
 
 
-def end_dummies(fingers, rings, result):
+def rows_by_ring(fingers, rings, result):
+    """Every row of fingers, each sorted left to right, ring by ring."""
     groups = {}
     for finger in fingers:
         groups.setdefault(ring_of(rings, finger.box), []).append(finger)
     ordered = sorted(groups.values(), key=lambda group: (min(f.box.left for f in group),
                                                           -max(f.box.top for f in group)))
-    number = 0
+    rows = []
     for group in ordered:
         for row in rows_of(group, result):
-            number += 1
-            row.sort(key=lambda f: f.centre[0])
-            for end, finger in (("left", row[0]), ("right", row[-1])):
-                if not finger.dummy:
-                    result.failures.append(f"row {number} ends without a dummy on the "
-                                           f"{end} (gate {finger.gate} at {finger.box})")
+            rows.append(sorted(row, key=lambda f: f.centre[0]))
+    return rows
+
+
+def end_dummies(rows, result):
+    for number, row in enumerate(rows, start=1):
+        for end, finger in (("left", row[0]), ("right", row[-1])):
+            if not finger.dummy:
+                result.failures.append(f"row {number} ends without a dummy on the "
+                                       f"{end} (gate {finger.gate} at {finger.box})")
 
 
 def rows_of(fingers, result):
@@ -500,16 +548,22 @@ def offset_lines(result):
                 dx, dy = result.offsets[(first, name)]
                 lines.append(f"{result.cell} match {number}: centroid offset {name} against "
                              f"{first}: dx {dx:+.1f} nm, dy {dy:+.1f} nm")
+            if (first, name) in result.areas:
+                first_area, area, ratio = result.areas[(first, name)]
+                lines.append(f"{result.cell} match {number}: gate area {name} {area / 1e6:g} um2 "
+                             f"against {first} {first_area / 1e6:g} um2, ratio {ratio}")
     return lines
 
 
 def pass_scope(result):
     if result.matches is None:
-        return "centroids, end dummies and guard ring"
+        return "centroids and gate areas, end dummies and guard ring"
     count = len(result.matches)
-    matched = {0: "no matches", 1: "centroids of 1 match"}.get(
-        count, f"centroids of {count} matches")
-    return f"{matched}, end dummies and guard rings"
+    if count == 0:
+        return "no matches, end dummies and guard rings"
+    matched = "1 match" if count == 1 else f"{count} matches"
+    return (f"centroids and gate areas of {matched}, gate nets in their rows, "
+            "end dummies and guard rings")
 
 
 def read_matches(path):
@@ -546,12 +600,12 @@ def read_matches(path):
 
 
 def device_key(spec):
-    if not isinstance(spec, dict) or set(spec) != {"kind", "gate", "diffusions"}:
-        raise CheckError(f"expected kind, gate and diffusions, got {spec!r}")
+    if not isinstance(spec, dict) or set(spec) != {"kind", "gate", "diffusions", "units"}:
+        raise CheckError(f"expected kind, gate, diffusions and units, got {spec!r}")
     diffusions = spec["diffusions"]
     if not isinstance(diffusions, list) or not 1 <= len(diffusions) <= 2:
         raise CheckError(f"diffusions must be a list of one or two nets, got {diffusions!r}")
-    return DeviceKey(spec["kind"], spec["gate"], diffusions)
+    return DeviceKey(spec["kind"], spec["gate"], diffusions, spec["units"])
 
 
 def unique_keys(pairs):

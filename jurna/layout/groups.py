@@ -1,3 +1,5 @@
+import math
+
 from .group import DeviceSpec, GroupError, GroupSpec, device_junctions
 from .pair import PairSpec, group_spec as pair_group
 
@@ -103,16 +105,16 @@ def match_table(devices, pairs):
     table = {}
     for spec in pair_specs(pairs):
         kind = "PMOS" if spec.device.startswith("pfet") else "NMOS"
-        table[spec.name] = [{"INP": {"kind": kind, "gate": "INP", "diffusions": ["DP", "TAIL"]},
-                             "INN": {"kind": kind, "gate": "INN", "diffusions": ["DN", "TAIL"]}}]
+        table[spec.name] = [{"INP": {"kind": kind, "gate": "INP", "diffusions": ["DP", "TAIL"], "units": 1},
+                             "INN": {"kind": kind, "gate": "INN", "diffusions": ["DN", "TAIL"], "units": 1}}]
     for spec in group_specs(devices):
         entries = []
         for match in spec.matches:
-            entry = {}
-            for name in match:
-                device = spec.device(name)
-                entry[name] = {"kind": "PMOS" if device.pmos else "NMOS", "gate": device.gate,
-                               "diffusions": sorted({device.drain, device.source})}
-            entries.append(entry)
+            members = [spec.device(name) for name in match]
+            common = math.gcd(*(device.fingers for device in members))
+            entries.append({device.name: {"kind": "PMOS" if device.pmos else "NMOS", "gate": device.gate,
+                                          "diffusions": sorted({device.drain, device.source}),
+                                          "units": device.fingers // common}
+                            for device in members})
         table[spec.name] = entries
     return table
