@@ -5,11 +5,11 @@ import tomllib
 from pathlib import Path
 
 from ..kit import KitError
-from .group import GroupError, write_group
+from .group import GroupError, group_cell, write_cells
 from .groups import group_specs, match_table
-from .mim import array_spec, write_array
-from .pair import PairSpec, write_pair
-from .resistor import resistor_spec, write_resistor
+from .mim import array_cell, array_spec
+from .pair import PairSpec, pair_cell
+from .resistor import resistor_cell, resistor_spec
 
 
 def load_pairs(path):
@@ -42,26 +42,27 @@ def main(argv=None):
     parser.add_argument("--matches", help="where to write the layout check's matches, from --groups")
     args = parser.parse_args(argv)
     try:
-        for spec in load_pairs(args.pairs):
-            gds, spice = write_pair(spec, args.gds, args.netlist)
-            print(f"{spec.name}: {gds} {spice}")
-        for spec in group_specs(sizing_part(args.groups, "devices")) if args.groups else []:
-            gds, spice = write_group(spec, args.gds, args.netlist)
-            print(f"{spec.name}: {gds} {spice}")
-        if args.capacitors:
-            spec = array_spec(sizing_part(args.capacitors, "capacitors"))
-            gds, spice = write_array(spec, args.gds, args.netlist)
-            print(f"{spec.name}: {gds} {spice}")
+        if args.matches and not args.groups:
+            raise GroupError("--matches needs --groups")
+
+        # Every cell is built before the first file is written, so that a
+        # failing group leaves the last run's cells as they were
+        cells = [pair_cell(spec) for spec in load_pairs(args.pairs)]
         if args.groups:
-            spec = resistor_spec(sizing_part(args.groups, "resistor"))
-            gds, spice = write_resistor(spec, args.gds, args.netlist)
-            print(f"{spec.cell}: {gds} {spice}")
+            cells += [group_cell(spec) for spec in group_specs(sizing_part(args.groups, "devices"))]
+        if args.capacitors:
+            cells.append(array_cell(array_spec(sizing_part(args.capacitors, "capacitors"))))
+        if args.groups:
+            cells.append(resistor_cell(resistor_spec(sizing_part(args.groups, "resistor"))))
+        texts = []
         if args.matches:
-            if not args.groups:
-                raise GroupError("--matches needs --groups")
             table = match_table(sizing_part(args.groups, "devices"), sizing_part(args.groups, "pairs"))
-            Path(args.matches).parent.mkdir(parents=True, exist_ok=True)
-            Path(args.matches).write_text(json.dumps(table, indent=1) + "\n")
+            texts.append((args.matches, json.dumps(table, indent=1) + "\n"))
+
+        written = write_cells(cells, args.gds, args.netlist, texts)
+        for built, (gds, spice) in zip(cells, written):
+            print(f"{built.name}: {gds} {spice}")
+        if args.matches:
             print(f"matches: {args.matches}")
     except (KitError, GroupError, TypeError, OSError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)

@@ -610,21 +610,72 @@ def schematic(spec, generator="jurna.layout.group"):
     return "\n".join(lines)
 
 
-def write_group(spec, gds_dir, spice_dir, generator="jurna.layout.group"):
+# WRITING
+
+@dataclass
+class BuiltCell:
+    layout: kdb.Layout
+    cell: kdb.Cell
+    name: str
+    text: str                # schematic
+
+
+def built_cell(layout, cell, name, text):
+    """A drawn cell with only its top cell left, ready to write."""
+    prune(layout, cell)
+    return BuiltCell(layout, cell, name, text)
+
+
+def group_cell(spec, generator="jurna.layout.group"):
     layout, cell = build_group(spec)
-    return write_cell(layout, cell, spec.name, schematic(spec, generator), gds_dir, spice_dir)
+    return built_cell(layout, cell, spec.name, schematic(spec, generator))
+
+
+def write_group(spec, gds_dir, spice_dir, generator="jurna.layout.group"):
+    return write_cells([group_cell(spec, generator)], gds_dir, spice_dir)[0]
 
 
 def write_cell(layout, cell, name, text, gds_dir, spice_dir):
     """The cell's GDS, with only its top cell left, and its schematic."""
-    gds = Path(gds_dir) / f"{name}.gds"
-    spice = Path(spice_dir) / f"{name}.spice"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    prune(layout, cell)
-    layout.write(str(gds))
-    spice.write_text(text)
-    return gds, spice
+    return write_cells([built_cell(layout, cell, name, text)], gds_dir, spice_dir)[0]
+
+
+def write_gds(layout, path):
+    # The format is named because the temporary file's suffix is .tmp
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(path), options)
+
+
+def write_cells(cells, gds_dir, spice_dir, texts=()):
+    """Every built cell's GDS and schematic, and each (path, text) of texts.
+    Returns the GDS and schematic path of each cell.
+
+    Each file goes to a temporary name in its own folder first, and all are
+    renamed only once every one is written, so a failed write leaves the
+    files of the last run as they were."""
+    written = [(Path(gds_dir) / f"{built.name}.gds", Path(spice_dir) / f"{built.name}.spice") for built in cells]
+    files = []
+    for built, (gds, spice) in zip(cells, written):
+        files.append((gds, lambda path, layout=built.layout: write_gds(layout, path)))
+        files.append((spice, lambda path, text=built.text: path.write_text(text)))
+    files += [(Path(target), lambda path, text=text: path.write_text(text)) for target, text in texts]
+
+    staged = []
+    try:
+        for index, (path, write) in enumerate(files):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(f".{path.name}.{index}.tmp")
+            staged.append((temporary, path))
+            write(temporary)
+        while staged:
+            temporary, path = staged[0]
+            temporary.replace(path)
+            staged.pop(0)
+    finally:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+    return written
 
 
 def prune(layout, top):

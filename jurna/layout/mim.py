@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from . import layers as ly
-from .group import GroupError, write_cell
+from .group import GroupError, built_cell, write_cells
 
 CELL = "miller"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -376,6 +376,10 @@ def schematic(spec):
     return "\n".join(lines)
 
 
-def write_array(spec, gds_dir, spice_dir, clearance=PLATE_CLEARANCE):
+def array_cell(spec, clearance=PLATE_CLEARANCE):
     layout, cell = build_array(spec, clearance)
-    return write_cell(layout, cell, spec.name, schematic(spec), gds_dir, spice_dir)
+    return built_cell(layout, cell, spec.name, schematic(spec))
+
+
+def write_array(spec, gds_dir, spice_dir, clearance=PLATE_CLEARANCE):
+    return write_cells([array_cell(spec, clearance)], gds_dir, spice_dir)[0]

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .layers import GRID
-from .group import FINGER_W_UM, DeviceSpec, GroupError, GroupSpec, build_group, write_group
+from .group import FINGER_W_UM, DeviceSpec, GroupError, GroupSpec, build_group, group_cell, write_cells
 from .group import schematic as group_schematic
 
 PORTS = ["INP", "INN", "DP", "DN", "TAIL"]
@@ -54,5 +54,9 @@ def schematic(spec):
     return group_schematic(group_spec(spec), "jurna.layout.pair")
 
 
+def pair_cell(spec):
+    return group_cell(group_spec(spec), "jurna.layout.pair")
+
+
 def write_pair(spec, gds_dir, spice_dir):
-    return write_group(group_spec(spec), gds_dir, spice_dir, "jurna.layout.pair")
+    return write_cells([pair_cell(spec)], gds_dir, spice_dir)[0]

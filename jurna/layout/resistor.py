@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import layers as ly
-from .group import GroupError, size_of, write_cell
+from .group import GroupError, built_cell, size_of, write_cells
 from .ring import draw_ring
 
 MODEL = "sky130_fd_pr__res_high_po"
@@ -196,6 +196,10 @@ def schematic(spec, generator="jurna.layout.resistor"):
     return "\n".join(lines)
 
 
-def write_resistor(spec, gds_dir, spice_dir):
+def resistor_cell(spec):
     layout, cell = build_resistor(spec)
-    return write_cell(layout, cell, spec.cell, schematic(spec), gds_dir, spice_dir)
+    return built_cell(layout, cell, spec.cell, schematic(spec))
+
+
+def write_resistor(spec, gds_dir, spice_dir):
+    return write_cells([resistor_cell(spec)], gds_dir, spice_dir)[0]

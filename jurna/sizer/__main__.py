@@ -10,7 +10,7 @@ from ..kit import KitError, kit_root
 from ..layout.floorplan import FloorplanError, estimate
 from ..layout.group import GroupError
 from ..layout.schematics import write_cell_schematics
-from .corners import SpecError, load_limits, read_toml
+from .corners import SpecError, check_processes, load_limits, load_processes, read_toml
 from .devices import SizingError
 from .netlist import pair_cells, write_netlist
 from .pmgate import PmGate, SignoffBench
@@ -123,12 +123,12 @@ def main(argv=None):
                                 f"{args.netlist}; write there or give --no-pm-gate")
             bench = SignoffBench(args.signoff, netlist=simulated)
             gate = PmGate(bench, say=progress(bench))
-        spec = read_toml(args.spec)
+
+        # specification and limits, checked before the tables are read
+        processes = load_processes(args.spec, read_toml(args.spec))
         limits = load_limits(args.limits)
+        check_processes(limits, processes, args.spec)
         kit_root(args.kit or "sky130")
-        processes = spec.get("characterisation", {}).get("processes")
-        if not processes:
-            raise SpecError(f"{args.spec} names no processes in [characterisation]")
         tables = {process: CornerTable.load(Path(args.tables) / f"{process}.parquet") for process in processes}
         passives = Passives.load(Path(args.tables) / "passives.parquet")
         vdd = limits.corners[0].vdd
