@@ -14,6 +14,10 @@ CHARACTERISE = jurna/kit.py $(addprefix jurna/characterise/,grid.py deck.py run.
 # share the cores at once
 TABLE_JOBS ?= 5
 
+# pytest runs one worker a core. Every ngspice run of a test keeps one thread
+# and a folder of its own.
+TEST_JOBS ?= $(shell nproc)
+
 .PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout floorplan layout-check signoff \
 	noise-shares check-prediction check-prediction-tt step margins report crossings junction-study mc test clean
 
@@ -173,7 +177,7 @@ test:
 	$(TIMED) netlist $(MAKE) netlist
 	$(TIMED) layout $(MAKE) layout
 	$(TIMED) floorplan $(MAKE) floorplan
-	$(TIMED) pytest $(PYTHON) -m pytest -q tests
+	$(TIMED) pytest $(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist loadgroup --durations=15 tests
 	$(TIMED) layout-check $(MAKE) layout-check
 	$(TIMED) signoff $(MAKE) signoff
 	$(TIMED) report $(MAKE) report

@@ -114,6 +114,21 @@ def test_on_grid_point_returns_the_row(table):
     assert_point(table.predict(**BIAS, id_w=row["id_w"]), expected)
 
 
+# The table keeps each prediction, so a caller that changes the point it got
+# must not change the next answer, and a query that raised raises again
+def test_a_repeated_prediction_is_a_fresh_copy():
+    table = CornerTable(make_frame(), {"process": "tt"})
+    first = table.predict(**BIAS, id_w=1e-6)
+    expected = dict(first)
+    first["gds_w"] = 0.0
+    again = table.predict(**BIAS, id_w=1e-6)
+    assert again == expected and again is not first
+    assert table.predict(**dict(BIAS, vds=0.6), id_w=1e-6) != expected
+    for _ in range(2):
+        with pytest.raises(LookupRangeError, match="outside"):
+            table.predict(**BIAS, id_w=1e3)
+
+
 MIDWAY = {"l_um": {"l_um": 1.0}, "vds": {"vds": 0.6}, "vsb": {"vsb": 0.2},
           "all": {"l_um": 1.0, "vds": 0.6, "vsb": 0.2}}
 

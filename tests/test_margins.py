@@ -10,6 +10,10 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf_hot", "sf_cold", 
 SHOWN = 30                      # figures on the summary line of signoff sim
 
 
+# The module's tests share its fixtures on one xdist worker
+pytestmark = pytest.mark.xdist_group("margins")
+
+
 # SYNTHETIC RUN LOGS
 
 def run_log(corner, changes=None):

@@ -9,17 +9,13 @@ from types import SimpleNamespace
 import pytest
 
 import jurna.sizer.__main__ as sizer_main
-from jurna.characterise.lookup import CornerTable
-from jurna.characterise.passives import Passives
 from jurna.layout.group import GroupError
 from jurna.layout.pair import PairError, PairSpec, schematic
 from jurna.layout.schematics import write_cell_schematics
-from jurna.sizer.corners import load_limits
 from jurna.sizer.netlist import write_netlist
 from jurna.sizer.pmgate import (EXTRA_CELLS, GATE_CORNERS, OUTPUT_LEVELS, PM_FLOOR_DEG, GateError, PmGate, SignoffBench,
                                 read_pm)
 from jurna.sizer.report import summary, write_json
-from jurna.sizer.run import predict_all, run_sizer
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/tables"
@@ -30,14 +26,12 @@ MILLER = re.compile(r"^XCM([12]) .* m=(\d+)$", re.MULTILINE)
 VALUES = "row,where,value,unit,netlist\n"
 
 
+pytestmark = pytest.mark.xdist_group("first_sizing")
+
+
 @pytest.fixture(scope="module")
-def sized():
-    tables = {process: CornerTable.load(TABLES / f"{process}.parquet") for process in ("tt", "ss", "ff", "sf", "fs")}
-    passives = Passives.load(TABLES / "passives.parquet")
-    limits = load_limits(LIMITS)
-    design, results = run_sizer(tables, passives, limits, limits.corners[0].vdd)
-    return SimpleNamespace(tables=tables, passives=passives, limits=limits, design=design, results=results,
-                           predict=lambda design: predict_all(design, tables, passives, limits))
+def sized(first_sizing):
+    return first_sizing
 
 
 def miller_count(path):
@@ -64,11 +58,14 @@ class Simulator:
 
 # THE SIZER WITH THE GATE
 # main runs in tmp_path with the design of the module's sizing in place of a
-# new one, which takes a minute, and with a stub in place of signoff sim.
+# new one, with the tables that it was sized from, and with a stub in place
+# of signoff sim.
 
 def run_main(sized, tmp_path, monkeypatch, simulator, *arguments, predict=None):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff.toml").write_text('[library]\nschematic = "build/netlist/{cell}.spice"\n')
+    monkeypatch.setattr(sizer_main, "CornerTable", SimpleNamespace(load=lambda path: sized.tables[Path(path).stem]))
+    monkeypatch.setattr(sizer_main, "Passives", SimpleNamespace(load=lambda path: sized.passives))
     monkeypatch.setattr(sizer_main, "run_sizer", lambda *_: (copy.deepcopy(sized.design), sized.results))
     monkeypatch.setattr(sizer_main, "SignoffBench", lambda config, netlist: simulator)
     if predict is not None:

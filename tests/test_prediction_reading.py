@@ -12,10 +12,11 @@ GBW_BAR_PCT = 15.0
 NOISE_BAR_DB = 2.0
 
 
-def simulated(bench):
-    """Figures of one bench at tt on the schematic, from signoff sim."""
-    result = subprocess.run(["signoff", "sim", "signoff/r2r_opamp.toml", bench, "--corner", "tt", "--schematic"],
-                            cwd=ROOT, capture_output=True, text=True)
+def simulated(bench, out):
+    """Figures of one bench at tt on the schematic, from signoff sim in a
+    folder of its own, so that parallel tests never share a run folder."""
+    result = subprocess.run(["signoff", "sim", "signoff/r2r_opamp.toml", bench, "--corner", "tt", "--schematic",
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     line = next(line for line in result.stdout.splitlines() if line.startswith(f"{bench} tt:"))
     # A measure repeated over the sweep prints as a range, first..last
@@ -35,13 +36,13 @@ def test_the_bars_are_the_locked_ones():
     assert f"noise_max_error_db = {NOISE_BAR_DB}" in text
 
 
-def test_noise_at_100_khz_reads_within_2_db_at_tt(predicted):
-    figures = simulated("noise")
+def test_noise_at_100_khz_reads_within_2_db_at_tt(predicted, tmp_path):
+    figures = simulated("noise", tmp_path)
     difference = 20 * math.log10(predicted["noise_100k_nv"] / figures["vn_100k_nv"])
     assert abs(difference) <= NOISE_BAR_DB, f"{difference:+.2f} dB"
 
 
-def test_gbw_reads_within_15_percent_at_tt(predicted):
-    figures = simulated("cmsweep")
+def test_gbw_reads_within_15_percent_at_tt(predicted, tmp_path):
+    figures = simulated("cmsweep", tmp_path)
     error = 100 * (predicted["gbw_mhz"] / figures["gbw_min_mhz"] - 1)
     assert abs(error) <= GBW_BAR_PCT, f"{error:+.1f}%"

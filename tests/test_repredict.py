@@ -15,6 +15,10 @@ SIZING = ROOT / "build/sizing.json"
 KEYS = {"gbw": "gbw_mhz", "noise_1k": "noise_1k_nv", "noise_100k": "noise_100k_nv"}
 
 
+# The module's tests share its fixtures on one xdist worker
+pytestmark = pytest.mark.xdist_group("repredict")
+
+
 @pytest.fixture(scope="module")
 def sizing():
     assert SIZING.is_file(), "build/sizing.json is missing: make netlist runs before pytest"

@@ -6,28 +6,25 @@ from pathlib import Path
 
 import pytest
 
-from jurna.characterise.lookup import CornerTable
-from jurna.characterise.passives import Passives
 from jurna.sizer.corners import Limits, SpecError, load_limits
 from jurna.layout.groups import ONE_TO_ONE
 from jurna.sizer.design import STACK_SPARE, Design, check_matches
 from jurna.sizer.devices import Device, SizingError, operating_point
 from jurna.sizer.predict import BOLTZMANN, KELVIN, LoopModel, Mirror, Side, loop_crossing, supply_current
 from jurna.sizer.netlist import junctions
-from jurna.sizer.run import check, misses, run_sizer, worst
+from jurna.sizer.run import check, misses, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/tables"
 LIMITS = ROOT / "signoff/r2r_opamp.limits.toml"
 
 
+pytestmark = pytest.mark.xdist_group("first_sizing")
+
+
 @pytest.fixture(scope="module")
-def sized():
-    tables = {process: CornerTable.load(TABLES / f"{process}.parquet") for process in ("tt", "ss", "ff", "sf", "fs")}
-    passives = Passives.load(TABLES / "passives.parquet")
-    limits = load_limits(LIMITS)
-    design, results = run_sizer(tables, passives, limits, limits.corners[0].vdd)
-    return design, results, limits, tables
+def sized(first_sizing):
+    return first_sizing.design, first_sizing.results, first_sizing.limits, first_sizing.tables
 
 
 def sizer(*arguments, tables=TABLES, limits=LIMITS, tmp_path):

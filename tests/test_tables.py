@@ -13,6 +13,10 @@ TABLES = ROOT / "build/tables"
 GRID = load_grid(ROOT / "specs/r2r_opamp.toml")
 
 
+# The module's tests share its fixtures on one xdist worker
+pytestmark = pytest.mark.xdist_group("built_tables")
+
+
 @pytest.fixture(scope="module")
 def tables():
     return {process: CornerTable.load(TABLES / f"{process}.parquet") for process in GRID.processes}

@@ -84,6 +84,9 @@ class CornerTable:
         starts = np.flatnonzero((keys != keys.shift()).any(axis=1).to_numpy())
         stops = np.append(starts[1:], len(frame))
         self._curves = {}
+        self._conducting_parts = {}       # curve key -> its conducting rows, the sizer asks each curve often
+        self._log_densities = {}          # curve key -> log of id_w over those rows
+        self._predicted = {}              # query -> point, since the sizer repeats most of its queries
         for key, start, stop in zip(keys.iloc[starts].itertuples(index=False, name=None), starts, stops):
             key = (str(key[0]), *map(float, key[1:]))
             self._curves[key] = slice(int(start), int(stop))
@@ -127,8 +130,12 @@ class CornerTable:
         """Operating point at a current density (A/um)."""
         if not (math.isfinite(id_w) and id_w > 0):
             raise LookupRangeError(f"id_w = {id_w} A/um is not a positive current density")
-        return self._combine(self._neighbours(device, l_um, vds, vsb, temp),
-                             lambda key: self._predict_curve(key, id_w))
+        query = (device, l_um, vds, vsb, temp, id_w)
+        if query not in self._predicted:
+            point = self._combine(self._neighbours(device, l_um, vds, vsb, temp),
+                                  lambda key: self._predict_curve(key, id_w))
+            self._predicted[query] = tuple(point.values())
+        return dict(zip(QUANTITIES, self._predicted[query]))
 
     def peak(self, device, l_um, vds, vsb, temp):
         """Highest gm/ID of the curve and the VGS where it is reached."""
@@ -163,11 +170,13 @@ class CornerTable:
 
     def _predict_curve(self, key, id_w):
         values = self._conducting(key)
-        low, high = values[:, ID_W].min(), values[:, ID_W].max()
+        if key not in self._log_densities:
+            self._log_densities[key] = (values[:, ID_W].min(), values[:, ID_W].max(), np.log(values[:, ID_W]))
+        low, high, log_densities = self._log_densities[key]
         if not low <= id_w <= high:
             raise LookupRangeError(f"id_w = {id_w:.4g} A/um is outside the {low:.4g} to {high:.4g} A/um "
                                    f"reached on {self._curve_name(key)}")
-        found = _crossings(np.log(values[:, ID_W]), math.log(id_w))
+        found = _crossings(log_densities, math.log(id_w))
         if len(found) != 1:
             raise LookupRangeError(f"id_w = {id_w:.4g} A/um is reached at {len(found)} VGS values "
                                    f"on {self._curve_name(key)}, where the current does not rise monotonically")
@@ -177,12 +186,16 @@ class CornerTable:
     def _conducting(self, key):
         """The top part of a curve, above the last row without a finite gm/ID
         or a current density of at least MIN_ID_W."""
+        if key in self._conducting_parts:
+            return self._conducting_parts[key]
         values = self._values[self._curves[key]]
         usable = np.isfinite(values[:, GM_ID]) & (values[:, ID_W] >= MIN_ID_W)
         if not usable[-1]:
             raise TableError(f"{self._curve_name(key)} carries no current at its top VGS")
         unusable = np.flatnonzero(~usable)
-        return values[unusable[-1] + 1:] if unusable.size else values
+        part = values[unusable[-1] + 1:] if unusable.size else values
+        self._conducting_parts[key] = part
+        return part
 
     def _checked(self, key, point):
         for name, value in zip(SAMPLED, point):
