@@ -204,6 +204,18 @@ def test_the_sizer_stops_cleanly_on_garbled_limits(tmp_path):
     assert sorted(item.name for item in tmp_path.iterdir()) == [path.name]
 
 
+@pytest.mark.parametrize("line, says", [('kit = "nokit"', "unknown kit 'nokit'"),
+                                         ("", "names no kit, and --kit is not given"),
+                                         ("kit = 130", "has kit = 130, not a name")])
+def test_the_sizer_takes_its_kit_from_the_limits(tmp_path, line, says):
+    path = garbled(tmp_path, 'kit = "sky130"', line)
+    done = sizer(tmp_path, "--limits", str(path))
+    assert done.returncode == 1
+    assert done.stderr.startswith("sizer: ") and says in done.stderr
+    assert "Traceback" not in done.stderr
+    assert load_limits(LIMITS).kit == "sky130"
+
+
 def test_the_sizer_stops_cleanly_on_a_process_without_a_table(tmp_path):
     path = garbled(tmp_path, 'processes = ["tt", "ss", "ff", "sf", "fs"]', 'processes = ["tt", "ss", "ff"]',
                    source=SPEC)

@@ -128,7 +128,9 @@ def main(argv=None):
         processes = load_processes(args.spec, read_toml(args.spec))
         limits = load_limits(args.limits)
         check_processes(limits, processes, args.spec)
-        kit_root(args.kit or "sky130")
+        if not (args.kit or limits.kit):
+            raise SpecError(f"{args.limits} names no kit, and --kit is not given")
+        kit_root(args.kit or limits.kit)
         tables = {process: CornerTable.load(Path(args.tables) / f"{process}.parquet") for process in processes}
         passives = Passives.load(Path(args.tables) / "passives.parquet")
         vdd = limits.corners[0].vdd

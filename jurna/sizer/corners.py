@@ -30,6 +30,7 @@ class Corner:
 class Limits:
     corners: tuple
     rows: dict                       # row name -> {"figure", "min"/"max", "stretch"}
+    kit: str = None
 
     def bound(self, row, side):
         try:
@@ -127,7 +128,8 @@ def load_limits(path):
         rows[entry["name"]] = entry
     if not rows:
         raise SpecError(f"{path} names no row")
-    return Limits(tuple(corners), rows)
+    kit = string(path, "the limits", data, "kit") if "kit" in data else None
+    return Limits(tuple(corners), rows, kit)
 
 
 # SPECIFICATION FILE
