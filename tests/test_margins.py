@@ -1,10 +1,8 @@
-import re
-
 import pytest
 
 from jurna.check import margins
 from jurna.check.margins import DEVICES, LIMIT_MV
-from test_survivors import LIMITS, ROOT, HarnessError, config, mutant, simulate
+from test_survivors import LIMITS, HarnessError, config, margins_log, mutant, simulate
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold", "sf_hot", "sf_cold", "fs_hot", "fs_cold"]
 SHOWN = 30                      # figures on the summary line of signoff sim
@@ -161,20 +159,9 @@ def test_a_corner_given_twice_fails(tmp_path, capsys):
 
 # SIGNOFF RUNS
 
-def simulated(path, corner, folder):
-    """One corner of the margins bench through signoff sim, as make margins keeps it."""
-    done = simulate(path, "margins", corner)
-    where = re.search(r"runs in (\S+)", done.stdout)
-    if done.returncode != 0 or not where:
-        raise HarnessError(done.stdout + done.stderr)
-    log = folder / f"sim_margins_{corner}.txt"
-    log.write_text(done.stdout + (ROOT / where[1] / "margins" / corner / "run.log").read_text())
-    return log
-
-
 def every_corner(folder, name):
     path = config(folder, mutant(folder / (name or "built"), name))
-    return [simulated(path, corner, folder) for corner in CORNERS]
+    return [margins_log(path, corner, folder) for corner in CORNERS]
 
 
 @pytest.fixture(scope="module")
