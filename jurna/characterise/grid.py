@@ -29,7 +29,6 @@ STRIP_UM = 0.32
 # Passives
 RESISTOR = {"device": "res_high_po", "w_um": 1.0, "l_um": 20.0}
 CAPACITOR = {"device": "cap_mim_m3_1", "w_um": 10.0, "l_um": 10.0}
-PASSIVE_CORNER = {"tt": "nom", "sf": "nom", "fs": "nom", "ss": "high", "ff": "low"}
 
 # Width check: the architecture's bias points for the wide devices, which sit
 # in the corner processes beside the table's instances
