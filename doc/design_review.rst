@@ -159,3 +159,40 @@ The review of the phase-margin gate and the random draw found four more items (R
      - The floating source MPF carried no current
      - ``signoff sim --schematic`` at nine corners on the netlist with MPF and MNF, with MNF alone, with the two joined, and with MPF on a bias of its own
      - MPF and MNF are removed and MN5 drains into x1. Every row, the offset and the step read as before, and the lowest phase margin rises by 0.1 to 0.2 degrees (``doc/sizer.md``)
+
+Repairs after probing the build of commit 7464fc4
+-------------------------------------------------
+
+The build of commit 7464fc4 was probed as a new user would, and with random and targeted edits of the layout. Six items followed (U). Each has its test or run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Item
+     - Test or run
+     - Result
+   * - U1
+     - The layout check passed a pair with 12 fingers cut off their gate
+     - ``tests/test_layout_check.py::test_the_sized_pair_without_12_gate_contacts_fails`` (pair_n as sized, with the gate contacts of INP removed from its middle row), ``test_gate_areas_of_a_ratio_match`` (1:4 drawn at 1:3), ``test_gate_areas_of_a_one_to_one_match`` (one finger's area each way, both orders), ``test_a_third_gate_in_a_matched_row_fails_with_its_place``, ``test_the_built_groups_pass`` and ``make layout-check``
+     - the cut pair fails on its gate areas (INP 80 um2 against INN 128 um2) and on the 12 fingers of row 2, each with its place, while both centroids stay 0.0 nm apart. A 1:4 match drawn at 1:3 and a third gate net in a matched row fail. The built groups pass, with MB1:MB2 read at 1:4 and every other match at 1:1
+   * - U2
+     - A garbled limits file ended in a traceback
+     - ``tests/test_limits.py::test_a_string_supply_fails_with_the_key_and_the_value``, ``test_a_negative_supply_fails``, ``test_a_missing_key_fails_with_its_name``, ``test_each_range_ends_just_past_its_bound``, ``test_the_sizer_stops_cleanly_on_garbled_limits`` and ``test_the_sizer_takes_its_kit_from_the_limits``
+     - each bad value stops the sizer with the file, the key and the value, before any table is read and without a traceback
+   * - U3
+     - A failed layout run left half a build
+     - ``tests/test_layout_command.py::test_a_failing_group_leaves_the_last_run_as_it_was`` (MB1 removed from a copy of the sizing) and ``test_a_failed_write_leaves_no_file_behind``
+     - every GDS, schematic and the matches file of the earlier run keep their bytes, and no file is added
+   * - U4
+     - The pytest step took 622 s of the 1483 s CI budget on 2 cores
+     - ``pytest --durations`` on 2 cores, and the step times that ``.ci/run`` prints
+     - in a clean-clone run of ``.ci/run`` at commit 63b305f on 2 cores, the pytest step took 159 s for 1006 tests (14 of them strict xfails), against 427 s for 920 tests run one at a time on 2 cores at commit 7464fc4. pytest runs one worker a core, the modules that share a fixture stay on one worker, and the sizer and gate tests share one sizing. The prediction lookup keeps every query that it has answered, which took the first sizing from 35 s to 7 s, ``make netlist`` to 44 s and the faults of ``signoff run`` to 130 s in the same run. A local ``make netlist`` with and without the kept queries wrote the same netlists and sizing.json apart from their run line. The whole CI run took 750 s
+   * - U5
+     - Five survivors had no case, and their rows cited an older netlist
+     - ``tests/test_survivors.py::test_a_row_misses_on_the_surviving_mutant`` (five strict xfails), ``test_the_margins_check_misses_on_the_surviving_mutant`` (MFVBPC), ``test_each_case_changes_one_line_of_the_built_netlist`` and ``test_a_patch_that_does_not_apply_cleanly_is_a_harness_error``
+     - every ``bench:survivor_*`` row has its patch in ``tests/cases/survivors/`` and its strict xfail, and gives the figures of the netlist of commit 7464fc4 (the sizer note, section The listed survivors on the netlist of commit 7464fc4). No row catches any of the six
+   * - U6
+     - Five notes no longer held
+     - the groups that ``make layout`` drew and the placement that ``make floorplan`` wrote at commit 7464fc4, read against the layout and sizer notes, the floorplan's and the sizer's comments and the README
+     - mended: the bias group holds 24 devices, sum_bottom stands level with the tail and sum_top mostly beside pair_p, MP3 and MP4 have 158 fingers each, MNO is low-threshold, and the README lists ``make floorplan`` in its targets and in ``make test``

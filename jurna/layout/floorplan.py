@@ -19,11 +19,11 @@ RAILS = ("VDD", "VSS")
 WIRE_W_UM = 0.3           # the width of a signal wire in the estimate
 
 # ARRANGEMENT
-# Columns from left to right, each from top to bottom, and a band along the
-# bottom. The pairs stand in the middle with their tail and switch, the
-# summing halves beside the pair whose drains they take (sum_bottom beside
-# pair_p, sum_top beside pair_n), class_ab and the output towards OUT on the
-# right, and the bias and r1 on the left.
+# Columns from left to right, each stacked from the top, and a band along
+# the bottom. The pairs stand in the middle with their tail and switch, the
+# summing halves in the next column (sum_bottom comes level with the tail
+# and sum_top mostly beside pair_p), class_ab and the output towards OUT on
+# the right, and the bias and r1 on the left.
 COLUMNS = [
     ["bias", "r1"],
     ["tail", "pair_p", "pair_n", "switch_mirror"],

@@ -8,10 +8,10 @@ The transistor tables and their width check are built (`doc/characterisation.md`
 
 ```
 make          # builds everything under build/
-make test     # builds the tables, the width and length checks and the netlist, runs pytest, the layout check, signoff run and make report, then prints signoff/pending
+make test     # builds the tables, the width and length checks, the netlist, the layout and the floorplan, runs pytest, the layout check, signoff run and make report, then prints signoff/pending
 ```
 
-`make test` is the project's test command.
+`make test` is the project's test command. Its pytest step runs one pytest-xdist worker a core (`TEST_JOBS`, `nproc` by default), with the modules that share a fixture on one worker.
 
 `.ci/run` does the same in a clean clone: it installs the Python packages into `.venv/` and runs `make test`, printing the time of each step.
 
@@ -37,7 +37,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 | `make bench-tables` | the table deck against one ngspice run per sweep, report in `build/reports/bench_tables.md` (a benchmark, not run by `make test`) |
 | `make crosscheck` | every stored quantity of the tt table against a second simulation, report in `build/reports/crosscheck.md` |
 | `make layout` | writes `build/gds/CELL.gds` and the schematic `build/netlist/CELL.spice` of every generated group, with the sizes of `build/sizing.json`, and the layout check's matches in `build/gds/matches.json` |
-| `make layout-check` | the project's layout check on every built group (centroids of every match, end dummies, guard rings), report in `build/reports/layout_check.txt` |
+| `make floorplan` | every group placed on the router's grid with the met4 rails and the pins, `build/gds/r2r_opamp_placed.gds` (not a sign-off cell), the placement and wiring estimate in `build/reports/placement.md` and a picture of it |
+| `make layout-check` | the project's layout check on every built group (centroids and gate areas of every match, the gate nets in a match's rows, end dummies, guard rings), report in `build/reports/layout_check.txt` |
 | `make signoff` | `signoff run signoff/r2r_opamp.toml`, report in `build/signoff/r2r_opamp/report.json` |
 | `make sizer` | the sizer again from the built tables, without remaking them (used by the planted faults) |
 | `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`), the step bench through `signoff sim` at tt, ss_hot and ff_cold (`build/reports/step.md`) and `make margins` |

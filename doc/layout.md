@@ -1,6 +1,6 @@
 # Layout generators: transistor groups
 
-Every transistor of `r2r_opamp` is drawn by one row generator in `jurna/layout/`, in ten groups, from the sizes in `build/sizing.json`. Each group is a cell of `signoff/r2r_opamp.toml` with its own schematic, written by the generator from the same sizes, so DRC in both decks, LVS and extraction judge every group alone before the block uses it. The project's layout check (`make layout-check`) then reads the GDS of every group and compares the gate-area centroids of every match.
+Every transistor of `r2r_opamp` is drawn by one row generator in `jurna/layout/`, in ten groups, from the sizes in `build/sizing.json`. Each group is a cell of `signoff/r2r_opamp.toml` with its own schematic, written by the generator from the same sizes, so DRC in both decks, LVS and extraction judge every group alone before the block uses it. The project's layout check (`make layout-check`) then reads the GDS of every group and compares the gate-area centroids and the gate areas of every match.
 
 ## Rows
 
@@ -43,6 +43,16 @@ Every pattern is built so that a device's gate area has the same centroid as tha
 
 Every row is centred on the block's axis, so both halves of a row pair lie at mirror positions. The layout check found every centroid offset of 0.0 nm in the groups below.
 
+## Layout check
+
+`make layout-check` reads only the GDS of each group. klayout.db extracts every finger with the nets on its gate and diffusions, and a device of a match is the set of fingers with its kind, gate net and diffusion nets. `make layout` writes the matches (`build/gds/matches.json`) from `build/sizing.json`, with each device's part of its match's ratio in lowest terms (1:4 for MB1:MB2, 1:1 for the others). For every match the check asks:
+
+- the gate-area centroids of all its devices coincide within 5 nm in both axes,
+- each device's gate area is the first device's area in the match's ratio, to less than the area of the match's smallest finger,
+- every finger in a row that holds a device of the match has the gate net of one of the match's devices. A finger whose gate contact is missing extracts on a gate net of its own and fails with its place.
+
+Every row must also end in a dummy on each side, and every group must sit in one closed tap ring with li1 and met1 over it. The pass line of each group names what was compared. Removing the 12 gate contacts of INP in the middle row of the sized pair_n leaves both centroids in place, because that row is a palindrome, and the check now fails it on the gate areas (INP 80 um2 against INN 128 um2) and on the 12 fingers (`tests/test_layout_check.py::test_the_sized_pair_without_12_gate_contacts_fails`).
+
 ## The groups
 
 Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.area_um2`) in the CI run of commit f474693. The sizes of this table follow from the sizing, so a later sizing changes them.
@@ -57,7 +67,7 @@ Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.
 | sum_bottom | MN3, MN4 (42 each, 4 um), MN5, MN6 (20 each, 2 um) | 3 and 4 | 136.71 x 46.05 | 6295 |
 | class_ab | MNAB (nfet_03v3_nvt, 5, 0.8 um), MPAB in its own well on xp (17, 0.35 um) | 1 and 1 | 21.43 x 15.72 | 337 |
 | output | MPO (16, 1 um), MNO (8, 0.5 um) | 2 and 1 | 18.14 x 19.64 | 356 |
-| bias | the bias core, start-up, class-AB stacks, feeders and diodes (26 devices), MPD2 in its own well on nd1 | 10, 11 and 1 | 48.64 x 140.96 | 6856 |
+| bias | the bias core, start-up, class-AB stacks, feeders and diodes (24 devices), MPD2 in its own well on nd1 | 10, 11 and 1 | 48.64 x 140.96 | 6856 |
 | decap | MCVBNC, MCVBPC (60 each), MCVBABP, MCVBABN (40 each), all 8 um | 12 | 188.09 x 58.80 | 11060 |
 
 The ten groups hold 39,618 um2 together, against the 40,000 um2 of the stretch row area for the whole block, and with the resistor cell r1 and the Miller array 44,991 um2. The routing channels are not counted here (the floorplan below).
@@ -93,7 +103,7 @@ The cell holds no transistor, so the layout check leaves it out (`CHECKED` in th
 
 `make floorplan` places every group on the router's track grid of 0.46 um and writes `build/gds/r2r_opamp_placed.gds`, which is not a sign-off cell, with the placement report `build/reports/placement.md` and a picture. The arrangement is written in `jurna/layout/floorplan.py`:
 
-- four columns from left to right: bias and r1; the tail, pair_p, pair_n and switch_mirror; sum_bottom beside pair_p and sum_top beside pair_n, whose drains they take; class_ab and the output towards OUT,
+- four columns from left to right, each stacked from the top: bias and r1; the tail, pair_p, pair_n and switch_mirror; sum_bottom and sum_top; class_ab and the output towards OUT. In the placement of `make floorplan` at commit 7464fc4, sum_bottom stands level with the tail and sum_top mostly beside pair_p, so the plan's order (sum_top beside pair_n, whose drains it takes) is not kept,
 - a band along the bottom with decap and the Miller array, which ends under the output column so that the array lies near OUT,
 - a channel between two groups as wide as a track for every net that joins them, and four more,
 - two met4 rails around the block, VSS outside and VDD inside, 4.6 um wide,

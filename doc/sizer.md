@@ -2,6 +2,8 @@
 
 `make netlist` sizes `r2r_opamp` at tt and 27 C from the corner tables, then predicts every sign-off corner with those sizes. It always writes `build/reports/sizing.md`. It writes `build/netlist/r2r_opamp.spice` and `build/sizing.json` only when the prediction meets every row that it predicts (gain, gbw, pm, noise_100k, iq) and every stack keeps 50 mV. Otherwise it stops, names each missed row with its worst corner and figure, and removes any older netlist.
 
+Before it reads a table, the sizer checks every value that it takes from the limits and the specification. Each corner's temperature, supply, load capacitance and load resistance must be a finite number (a boolean, a string such as "1.5V", NaN and infinity are refused), the supply and the load above zero and the temperature above absolute zero. Each row needs a finite min or max, and min may not exceed max. The process and the resistor and capacitor corners must be names that the tables know, and every corner's process must be one of the specification's processes. A value that fails stops the sizer with the file, the key and the value (`tests/test_limits.py`).
+
 The pair generator draws `pair_n` and `pair_p` from the `pairs` entry of `build/sizing.json`, so the pair cells and the amplifier's netlist come from the same sizes. `r2r_opamp` is a cell of `signoff/r2r_opamp.toml` with `layout = ""`, so `signoff run` holds its schematic to the rows gain, gbw, pm, noise_100k and iq at all nine corners.
 
 ## Circuit
@@ -38,7 +40,7 @@ A diode whose VGS, and so VDS, falls below the tables' first VDS row of 0.1 V is
 
 ## Predictions
 
-Gain is the DC value of the loop model. GBW and phase margin come from its 0 dB crossing. The loop model is a nodal small-signal model of the output side's two cascode source nodes, the joined output gates and the output, with both Miller capacitors, the gate capacitors and the output's gate-drain feedthrough, and the real load. The mirror side adds its two cascode sources and the mirror's gate x1, into which both of its cascodes drain. Half of each pair's signal reaches the output only through the mirror, and the gates of MP3 and MP4 (157 fingers each) put a pole there not far above the crossing. Without the mirror side the model read GBW 9 to 24% high (worst at ff_cold) and the phase margin 10 to 15 degrees high. The poles follow from solving the model, so GBW is never taken as gm_in / (2 pi Cm).
+Gain is the DC value of the loop model. GBW and phase margin come from its 0 dB crossing. The loop model is a nodal small-signal model of the output side's two cascode source nodes, the joined output gates and the output, with both Miller capacitors, the gate capacitors and the output's gate-drain feedthrough, and the real load. The mirror side adds its two cascode sources and the mirror's gate x1, into which both of its cascodes drain. Half of each pair's signal reaches the output only through the mirror, and the gates of MP3 and MP4 (158 fingers each) put a pole there not far above the crossing. Without the mirror side the model read GBW 9 to 24% high (worst at ff_cold) and the phase margin 10 to 15 degrees high. The poles follow from solving the model, so GBW is never taken as gm_in / (2 pi Cm).
 
 Input noise at 1 kHz and 100 kHz sums the pair devices and the summing-stage sources and sinks, each as 4kT gamma gm (1 + (fco / f)^ef) from the tables and referred to the input by gm_in squared. The report prints each device's share in that form and in the letter's form 4kT gamma / gm (1 + fco / f).
 
@@ -143,6 +145,21 @@ A second draw of twelve structural mutations of the netlist of commit 60191be (s
 | MFVBPC at L = 2 um in place of 4 um | worse, listed | MP6 keeps 54.0 mV from triode at fs_hot against 131 mV, and the lowest gain rises to 78.5 dB |
 | MCVBABN at L = 16 um in place of 8 um | benign | start-up 0.65 us at ss_cold against 0.55 us, and every other figure as built |
 | MS2F's gate on tn2 in place of VSS | worse, listed | 1.0 us at ss_cold, and iq 1.3 uA lower at ff_hot |
+
+### The listed survivors on the netlist of commit 7464fc4
+
+Each listed survivor is kept as its mutation, a patch of the built netlist in `tests/cases/survivors/`, and as a strict xfail in `tests/test_survivors.py`. The xfail runs the bench of the row or check that comes nearest to catching it, at the corner where the mutant leaves the least margin, and prints the figure. A patch that no longer applies to the built netlist where it was made fails the test. The figures below are from `signoff sim --schematic` on the netlist that `make netlist` wrote at commit 7464fc4 and on its six mutants. Every mutant and the netlist as built also ran every binding row at the nine corners and the four crossings, cmsweep with the output at 0.2 V and 1.3 V at the nine corners, and the margins check at the nine corners. None of these catches a mutant.
+
+| Mutation | Bench and corner | Mutant | As built |
+|---|---|---|---|
+| MS2A's gate on nsw | startup at ss_cold and sf_cold | 1.05 us at both | 0.55 and 0.35 us |
+| MS2F as pfet_01v8 | startup at ss_cold | 0.85 us | 0.55 us |
+| MS2F's gate on tn2 | startup at ss_cold, supply at ff_hot | 1.0 us, iq 190.9 uA | 0.55 us, iq 192.2 uA |
+| MCVBABN's gate on nsu1 | startup at sf_cold and ss_cold | 1.85 and 1.45 us | 0.35 and 0.55 us |
+| CG2 at two units | cmsweep at ss_cold and ff_hot | GBW 2.150 MHz, pm 66.21 deg | GBW 2.221 MHz, pm 67.06 deg |
+| MFVBPC at L = 2 um | margins at fs_hot, cmsweep | MP6 54.0 mV, lowest gain 76.9 dB at fs_hot | MP6 131.4 mV, lowest gain 75.8 dB at ss_cold |
+
+MS2A's gate on nsw now delays the start less than on the netlist of commit 0a52047 (1.2 to 1.6 us), and MCVBABN's gate on nsu1 delays it most at sf_cold. With MFVBPC at 2 um the gain at fs_hot falls from 77.87 to 76.91 dB while it rises at every other corner.
 
 The two MFVSW mutations of the first draw are now caught by the margins check (`tests/test_margins.py::test_the_check_catches_a_moved_switch_bias`): MPT keeps 6.3 to 20.8 mV at a common mode of 1.5 V with MFVSW at half its fingers, and MNM2 -11.8 mV at sf_cold with it doubled.
 
