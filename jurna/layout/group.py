@@ -635,11 +635,6 @@ def write_group(spec, gds_dir, spice_dir, generator="jurna.layout.group"):
     return write_cells([group_cell(spec, generator)], gds_dir, spice_dir)[0]
 
 
-def write_cell(layout, cell, name, text, gds_dir, spice_dir):
-    """The cell's GDS, with only its top cell left, and its schematic."""
-    return write_cells([built_cell(layout, cell, name, text)], gds_dir, spice_dir)[0]
-
-
 def write_gds(layout, path):
     # The format is named because the temporary file's suffix is .tmp
     options = kdb.SaveLayoutOptions()
