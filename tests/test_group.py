@@ -8,9 +8,10 @@ import pytest
 from jurna import kit
 from jurna.kit import KitError
 from jurna.layout import layers as ly
+from jurna.layout.access import TRACK, access_points
 from jurna.layout.check import DeviceKey, check_gds
 from jurna.layout.group import (DeviceSpec, GroupError, GroupSpec, arrange, block_sections, build_group,
-                                device_junctions, fits, plan_group, schematic, write_group)
+                                device_junctions, fits, plan_group, ports, schematic, write_group)
 from jurna.layout.rows import DUMMY, Gap, RowGeometry, Strip, draw_row, plan_row
 
 N = "nfet_01v8_lvt"
@@ -227,6 +228,34 @@ def test_two_wells_are_joined_by_their_shared_net(tmp_path):
     assert [block.body for block in blocks] == ["VDD", "sp"]
     result = check_gds(path, [])
     assert result.failures == []
+
+
+# ACCESS POINTS
+# Three blocks: g is shared by the upper two, and VDD, b, c and h are nets
+# of the lower blocks only, so they leave on trunks
+
+STACKED = GroupSpec("stacked", [device("MN", "a", "g", "VSS"), device("MP", "b", "g", "VDD", "VDD", P, 1.0, 4),
+                                device("MX", "c", "h", "b", "b", P, 1.0, 4)])
+TWO_WELLS = GroupSpec("tail_like", [device("MT", "sp", "vbp", "VDD", "VDD", P, 2.0, 8),
+                                    device("MS", "nsw", "vsw", "sp", "sp", P, 2.0, 8)])
+
+
+@pytest.mark.parametrize("spec", [SUM_LIKE, TWO_WELLS, STACKED], ids=lambda spec: spec.name)
+def test_every_net_reaches_the_top_edge_on_a_track(spec):
+    layout, cell = build_group(spec)
+    found, missing = access_points(cell)
+    assert missing == {}
+    assert set(found) == set(ports(spec))
+    for points in found.values():
+        tops = [access for access in points if access.side == "top"]
+        assert tops
+        assert all(access.landing.center().x % TRACK == 0 for access in tops)
+
+
+def test_the_stacked_blocks_keep_their_checks(tmp_path):
+    path, blocks = drawn(tmp_path, STACKED)
+    assert [block.body for block in blocks] == ["VSS", "VDD", "b"]
+    assert check_gds(path, []).failures == []
 
 
 # JUNCTION AREAS

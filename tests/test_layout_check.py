@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cases.synthetic_access import with_pins
 from cases.synthetic_groups import Block, write_group_gds
 from cases.synthetic_pairs import slot_rows, write_pair_gds
 from jurna.layout import layers as ly
@@ -30,9 +31,11 @@ def test_common_centroid_passes(tmp_path):
 
 
 def test_run_reports_pass(tmp_path):
-    path = write_pair_gds(tmp_path / "pair_syn.gds", slot_rows(ABBA))
+    path = with_pins(write_pair_gds(tmp_path / "pair_syn.gds", slot_rows(ABBA)), ["A", "B", "VSS"])
     ok, lines, results = run([str(path)])
-    assert ok
+    assert ok, lines
+    assert lines[1] == ("pass pair_syn: centroids and gate areas, end dummies and guard ring, and a clear met2 "
+                        "corridor to the outline for each of 3 nets (6 access points)")
     assert lines[-2] == "worst centroid offset: 0.0 nm in pair_syn"
     assert lines[-1] == "LAYOUT CHECK PASS"
     assert [result.cell for result in results] == ["pair_syn"]
@@ -267,13 +270,15 @@ def test_mirror_passes(tmp_path):
     assert result.offsets == {("MNM1", "MNM2"): (0.0, 0.0)}
     assert result.matches == [["MNM1", "MNM2"]]
 
-    ok, lines, _ = run([str(mirror(tmp_path))], {"switch_mirror": MIRROR_MATCH})
+    ok, lines, _ = run([str(with_pins(mirror(tmp_path), ["nsw", "a", "b", "VSS"]))],
+                       {"switch_mirror": MIRROR_MATCH})
     assert ok, lines
     assert lines[:3] == [
         "switch_mirror match 1: centroid offset MNM2 against MNM1: dx +0.0 nm, dy +0.0 nm",
         "switch_mirror match 1: gate area MNM2 0.6 um2 against MNM1 0.6 um2, ratio 1:1",
         "pass switch_mirror: centroids and gate areas of 1 match, gate nets in their rows, "
-        "end dummies and guard rings"]
+        "end dummies and guard rings, and a clear met2 corridor to the outline for each of 4 nets "
+        "(8 access points)"]
 
 
 # The two sides share their gate, so only the drains tell them apart.
@@ -463,10 +468,12 @@ def tail(tmp_path, first=None, second=None, rows=("DAAD", "DBBD"), outer_ring=Fa
 
 
 def test_two_wells_pass(tmp_path):
-    ok, lines, results = run([str(tail(tmp_path))], {"tail": []})
+    ok, lines, results = run([str(with_pins(tail(tmp_path), ["vbp", "tail", "st", "x", "VDD", "sp"]))],
+                             {"tail": []})
     assert ok, lines
     assert results[0].failures == []
-    assert lines[0] == "pass tail: no matches, end dummies and guard rings"
+    assert lines[0] == ("pass tail: no matches, end dummies and guard rings, and a clear met2 corridor to the "
+                        "outline for each of 6 nets (24 access points)")
 
 
 @pytest.mark.parametrize("which", ["first", "second"])
@@ -575,8 +582,8 @@ def matches_json(matches):
 
 
 def test_matches_file(tmp_path):
-    pair = write_pair_gds(tmp_path / "pair_syn.gds", slot_rows(ABBA))
-    group = mirror(tmp_path)
+    pair = with_pins(write_pair_gds(tmp_path / "pair_syn.gds", slot_rows(ABBA)), ["A", "B", "VSS"])
+    group = with_pins(mirror(tmp_path), ["nsw", "a", "b", "VSS"])
     path = tmp_path / "matches.json"
     path.write_text(json.dumps(matches_json({"switch_mirror": MIRROR_MATCH})))
     assert read_matches(path) == {"switch_mirror": MIRROR_MATCH}
@@ -584,9 +591,11 @@ def test_matches_file(tmp_path):
     report = tmp_path / "report.txt"
     assert main([str(pair), str(group), "--matches", str(path), "--report", str(report)]) == 0
     lines = report.read_text().splitlines()
-    assert "pass pair_syn: centroids and gate areas, end dummies and guard ring" in lines
+    assert ("pass pair_syn: centroids and gate areas, end dummies and guard ring, and a clear met2 corridor "
+            "to the outline for each of 3 nets (6 access points)") in lines
     assert ("pass switch_mirror: centroids and gate areas of 1 match, gate nets in their rows, "
-            "end dummies and guard rings") in lines
+            "end dummies and guard rings, and a clear met2 corridor to the outline for each of 4 nets "
+            "(8 access points)") in lines
 
     # The same cell under the rule for pairs fails on its one gate net
     assert main([str(pair), str(group)]) == 1

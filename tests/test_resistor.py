@@ -12,6 +12,7 @@ import pytest
 from jurna.characterise.lookup import CornerTable
 from jurna.characterise.passives import Passives
 from jurna.layout import layers as ly
+from jurna.layout.access import TRACK, access_points
 from jurna.layout.group import GroupError
 from jurna.layout.resistor import ResistorSpec, drawn_size, resistor_spec, schematic, write_resistor
 from jurna.sizer.design import (RESISTOR, SIZING_TEMP, UNIT, design_from_data, resistor_ohms, segment_length,
@@ -223,6 +224,23 @@ def test_the_ring_closes_around_the_segments(spec, tmp_path):
     inside = kdb.Region(rings[0].bbox()) - tap
     assert poly.inside(inside).count() == poly.count() == spec.segments
     assert (tap.sized(480 - 5) & poly).is_empty()
+
+
+# Each end's pin and the ring's reach the outline on met2, the plus end
+# towards the left and the minus end towards the right over the ring
+@pytest.mark.parametrize("spec", SPECS, ids=lambda spec: f"{spec.name}x{spec.segments}")
+def test_the_end_pins_reach_the_outline_on_a_track(spec, tmp_path):
+    layout, cell = written(spec, tmp_path)
+    found, missing = access_points(cell)
+    assert missing == {}
+    assert set(found) == set(spec.ports)
+    assert "left" in {access.side for access in found[spec.plus]}
+    if spec.minus != spec.body:
+        assert "right" in {access.side for access in found[spec.minus]}
+    for points in found.values():
+        for access in points:
+            centre = access.landing.center()
+            assert (centre.x if access.side in ("top", "bottom") else centre.y) % TRACK == 0
 
 
 def test_the_schematic_has_the_cells_ports(spec):

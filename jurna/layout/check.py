@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import layers as ly
+from .access import AccessError, access_points
 
 CENTROID_LIMIT_NM = 5
 
@@ -75,6 +76,7 @@ class Result:
     areas: dict = field(default_factory=dict)       # name pair -> (first, other) gate area in nm2, ratio
     centroids: dict = field(default_factory=dict)   # gate net or device -> (x, y) in nm
     matches: list = None                            # device names of each match
+    access: dict = None                             # net -> its access points, when judged
 
     @property
     def worst_offset(self):
@@ -213,16 +215,20 @@ def centroid(polygon):
 
 # JUDGEMENT
 
-def check_gds(path, matches=None):
+def check_gds(path, matches=None, access=False):
     layout, top = load(path)
-    return judge(layout, top, matches)
+    return judge(layout, top, matches, access)
 
 
-def judge(layout, top, matches=None):
+def judge(layout, top, matches=None, access=False):
+    """The cell's matches, end dummies and guard rings, and with access the
+    met2 corridor of each of its nets."""
     result = Result(top.name)
     if matches is not None:
         check_matches(matches)
         result.matches = [list(match) for match in matches]
+    if access:
+        corridors(top, result)
     fingers, layers = extract(layout, top)
     if not fingers:
         result.failures.append("no transistor found")
@@ -454,6 +460,18 @@ def guard_rings(fingers, rings, layers, result):
         result.failures.append(f"{len(pmos) - placed} PMOS fingers lie in no n-well")
 
 
+def corridors(top, result):
+    try:
+        found, missing = access_points(top)
+    except AccessError as error:
+        result.failures.append(f"no access points: {error}")
+        return
+    result.access = found
+    for net, reasons in missing.items():
+        result.failures.append(f"net {net} has no clear met2 corridor from a side-wire end to the outline: "
+                               + "; ".join(reasons))
+
+
 def tap_rings(layers):
     rings = []
     for label, implant in (("p+ tap", "psdm"), ("n+ tap", "nsdm")):
@@ -505,7 +523,7 @@ def run(paths, matches_for=None):
     for path in paths:
         try:
             layout, top = load(path)
-            result = judge(layout, top, matches_for.get(top.name))
+            result = judge(layout, top, matches_for.get(top.name), access=True)
         except CheckError as error:
             lines.append(f"FAIL {path}: {error}")
             failed = True
@@ -557,13 +575,18 @@ def offset_lines(result):
 
 def pass_scope(result):
     if result.matches is None:
-        return "centroids and gate areas, end dummies and guard ring"
-    count = len(result.matches)
-    if count == 0:
-        return "no matches, end dummies and guard rings"
-    matched = "1 match" if count == 1 else f"{count} matches"
-    return (f"centroids and gate areas of {matched}, gate nets in their rows, "
-            "end dummies and guard rings")
+        scope = "centroids and gate areas, end dummies and guard ring"
+    elif not result.matches:
+        scope = "no matches, end dummies and guard rings"
+    else:
+        count = len(result.matches)
+        matched = "1 match" if count == 1 else f"{count} matches"
+        scope = f"centroids and gate areas of {matched}, gate nets in their rows, end dummies and guard rings"
+    if result.access is None:
+        return scope
+    count = len(result.access)
+    points = sum(len(found) for found in result.access.values())
+    return f"{scope}, and a clear met2 corridor to the outline for each of {count} nets ({points} access points)"
 
 
 def read_matches(path):

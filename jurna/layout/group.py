@@ -16,8 +16,8 @@ TAP_H = 410
 TAP_CLEAR = 300           # inner tap strip to the ring's tap
 TAP_CONTACT_PITCH = 1000
 SIDE_W = 300
-SIDE_PITCH = 440
-SIDE_OFFSET = 500         # longest row's end to the first side wire centre
+SIDE_PITCH = TRACK_PITCH  # side wires and trunks stand on the router's tracks
+SIDE_OFFSET = 500         # longest row's end to the first side wire centre, at least
 RING_MARGIN = 300
 WELL_GAP = 1500           # between blocks
 NWELL_SPACE = 1270        # n-wells on different nets (nwell.2a)
@@ -428,8 +428,9 @@ def place(rows):
 
 def build_group(spec, blocks=None, well_gap=WELL_GAP):
     """The group's cell, its blocks stacked from top to bottom, well_gap
-    apart. A net of more than one block leaves each block on met2 above its
-    rows and is joined on a met1 trunk right of the blocks."""
+    apart. Every net of a lower block leaves its block on met2 above its
+    rows and runs on a met1 trunk right of the blocks up to the top block's
+    side-wire ends, where it can be reached on met2 from above."""
     if well_gap < NWELL_SPACE:
         raise GroupError(f"{spec.name}: blocks {well_gap} nm apart would put n-wells on different nets closer "
                          f"than the kit's {NWELL_SPACE} nm")
@@ -437,35 +438,46 @@ def build_group(spec, blocks=None, well_gap=WELL_GAP):
     layout = ly.new_layout()
     top = ly.Canvas(layout, spec.name)
     block_nets = [block_net_names(spec, block) for block in blocks]
-    shared = sorted({net for nets in block_nets for net in nets
-                     if sum(net in others for others in block_nets) > 1})
+    trunked = sorted(set().union(*block_nets[1:]))
     y = 0
     labelled = set()
     placed = []
+    landing = None
     for index, block in enumerate(blocks):
         canvas = ly.Canvas(layout, f"{spec.name}_block{index}")
-        bounds, nets, stubs = draw_block(canvas, spec, block, [net for net in shared if net in block_nets[index]])
+        own = [net for net in trunked if net in block_nets[index]]
+        bounds, nets, stubs, end = draw_block(canvas, spec, block, own)
         labelled |= nets
-        dx, dy = -ly.snap((bounds[0] + bounds[2]) // 2), y - bounds[3]
+        # Whole tracks keep the side wires on the router's grid
+        dx, dy = -SIDE_PITCH * round((bounds[0] + bounds[2]) / 2 / SIDE_PITCH), y - bounds[3]
         top.cell.insert(kdb.CellInstArray(canvas.cell.cell_index(), kdb.Trans(dx, dy)))
         placed.append((bounds[2] + dx, {net: (x + dx, y_stub + dy) for net, (x, y_stub) in stubs.items()}))
+        if landing is None:
+            landing = end + dy
         y -= bounds[3] - bounds[1] + well_gap
 
     # TRUNKS
-    right = max(edge for edge, _ in placed)
-    for index, net in enumerate(shared):
-        x_trunk = right + SIDE_OFFSET + index * SIDE_PITCH
+    first = on_track(max(edge for edge, _ in placed) + SIDE_OFFSET)
+    for index, net in enumerate(trunked):
+        x_trunk = first + index * SIDE_PITCH
         ends = [stubs[net] for _, stubs in placed if net in stubs]
         for x, y_stub in ends:
             top.box(ly.MET2, x - VIA_END, y_stub - BUS_H // 2, x_trunk + VIA_END, y_stub + BUS_H // 2)
             top.box(ly.VIA1, x_trunk - 75, y_stub - 75, x_trunk + 75, y_stub + 75)
-        ys = [y_stub for _, y_stub in ends]
-        top.box(ly.MET1, x_trunk - SIDE_W // 2, min(ys) - VIA_END, x_trunk + SIDE_W // 2, max(ys) + VIA_END)
+        low = min(y_stub for _, y_stub in ends)
+        top.box(ly.MET1, x_trunk - SIDE_W // 2, low - VIA_END, x_trunk + SIDE_W // 2, landing + VIA_END)
+        top.pin(ly.MET1, net, x_trunk - SIDE_W // 2, landing + VIA_END - 2 * SIDE_W, x_trunk + SIDE_W // 2,
+                landing + VIA_END)
     top.cell.flatten(True)
     missing = sorted(set(ports(spec)) - labelled)
     if missing:
         raise GroupError(f"{spec.name}: no wire carries {', '.join(missing)}")
     return layout, top.cell
+
+
+def on_track(value):
+    """The first track at or above value."""
+    return -(-value // SIDE_PITCH) * SIDE_PITCH
 
 
 def block_net_names(spec, block):
@@ -479,7 +491,7 @@ def block_net_names(spec, block):
     return names
 
 
-def draw_block(canvas, spec, block, shared=()):
+def draw_block(canvas, spec, block, trunked=()):
     members = {device.name: device for device in spec.devices}
     gate_nets = {name: device.gate for name, device in members.items()}
     gate_nets[DUMMY] = block.body
@@ -497,17 +509,21 @@ def draw_block(canvas, spec, block, shared=()):
     low, high = block.span
     edge = block.length // 2
     nets = sorted({net for net, _ in buses} - {block.body})
+    first = on_track(edge + SIDE_OFFSET)
     sides = {}
     for index, net in enumerate(nets):
-        left = index % 2 == 0
-        slot = index // 2
-        offset = SIDE_OFFSET + slot * SIDE_PITCH
-        sides[net] = [-edge - offset] if left else [edge + offset]
-    outer = SIDE_OFFSET + ((len(nets) + 1) // 2) * SIDE_PITCH
-    sides[block.body] = [-edge - outer, edge + outer]
-    channel = {net: high + (index + 1) * TRACK_PITCH for index, net in enumerate(shared)}
-    ring_inner = (-edge - outer - SIDE_W // 2 - RING_MARGIN, low - RING_MARGIN,
-                  edge + outer + SIDE_W // 2 + RING_MARGIN, high + len(shared) * TRACK_PITCH + RING_MARGIN)
+        x = first + index // 2 * SIDE_PITCH
+        sides[net] = [-x] if index % 2 == 0 else [x]
+    outer = first + (len(nets) + 1) // 2 * SIDE_PITCH
+    sides[block.body] = [-outer, outer]
+    channel = {net: high + (index + 1) * TRACK_PITCH for index, net in enumerate(trunked)}
+
+    # Every side wire ends one track past the block's outermost met2, so
+    # that a via1 there can be reached on met2 from above
+    landing = max([y for _, y in buses] + list(channel.values())) + TRACK_PITCH
+    end = landing + VIA_END
+    ring_inner = (-outer - SIDE_W // 2 - RING_MARGIN, low - RING_MARGIN, outer + SIDE_W // 2 + RING_MARGIN,
+                  end + RING_MARGIN)
 
     # SIDE WIRES
     stubs = {}
@@ -515,10 +531,12 @@ def draw_block(canvas, spec, block, shared=()):
         for x in xs:
             if net == block.body:
                 canvas.box(ly.MET1, x - SIDE_W // 2, ring_inner[1], x + SIDE_W // 2, ring_inner[3])
+                canvas.pin(ly.MET1, net, x - SIDE_W // 2, ring_inner[3] - 2 * SIDE_W, x + SIDE_W // 2,
+                           ring_inner[3])
             else:
-                canvas.box(ly.MET1, x - SIDE_W // 2, low, x + SIDE_W // 2, channel.get(net, high - VIA_END) + VIA_END)
+                canvas.box(ly.MET1, x - SIDE_W // 2, low, x + SIDE_W // 2, end)
+                canvas.pin(ly.MET1, net, x - SIDE_W // 2, end - 2 * SIDE_W, x + SIDE_W // 2, end)
         x = xs[-1]
-        canvas.pin(ly.MET1, net, x - SIDE_W // 2, high - 2 * SIDE_W, x + SIDE_W // 2, high)
         if net in channel:
             canvas.box(ly.VIA1, x - 75, channel[net] - 75, x + 75, channel[net] + 75)
             stubs[net] = (x, channel[net])
@@ -555,7 +573,7 @@ def draw_block(canvas, spec, block, shared=()):
     if block.pmos:
         bounds = (outer_box[0] - 180, outer_box[1] - 180, outer_box[2] + 180, outer_box[3] + 180)
         canvas.box(ly.NWELL, *bounds)
-    return bounds, set(sides), stubs
+    return bounds, set(sides), stubs, landing
 
 
 def ports(spec):
