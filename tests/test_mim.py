@@ -4,8 +4,8 @@ import klayout.db as kdb
 import pytest
 
 from jurna.layout import layers as ly
-from jurna.layout.mim import (PLATE_CLEARANCE, PLATE_ENCLOSURE, MimError, array_spec, build_array, schematic,
-                              write_array)
+from jurna.layout.mim import (PLATE_CLEARANCE, PLATE_ENCLOSURE, ROUTER_TRACK, STRIP, WIRE, MimError, array_spec,
+                              build_array, check_drawn, check_pins, keepouts, schematic, write_array)
 from jurna.sizer import netlist
 from jurna.sizer.design import Design
 from jurna.sizer.devices import Device
@@ -123,8 +123,18 @@ def test_the_kit_clearance_is_accepted():
 def test_the_outline_lies_the_clearance_outside_the_plate(miller):
     layout, top = read(miller[0])
     outline = region(layout, top, ly.BOUNDARY).bbox()
-    assert outline == region(layout, top, ly.MET3).bbox().enlarged(PLATE_CLEARANCE, PLATE_CLEARANCE)
+    plate = region(layout, top, ly.MET3) - region(layout, top, ly.MET3_PIN)
+    assert outline == plate.bbox().enlarged(PLATE_CLEARANCE, PLATE_CLEARANCE)
     assert top.bbox() == outline
+
+
+def test_only_the_out_pin_leaves_the_plate_on_met3(miller):
+    layout, top = read(miller[0])
+    plate = region(layout, top, ly.MET3) - region(layout, top, ly.MET3_PIN)
+    assert plate.count() == 1 and plate[0].is_box()
+    tab = region(layout, top, ly.MET3) - plate
+    assert (tab ^ region(layout, top, ly.MET3_PIN)).is_empty()
+    assert tab.count() == 1 and tab.bbox().bottom == 0 and tab.bbox().top == plate.bbox().bottom
 
 
 def test_every_shape_lies_on_the_grid(miller):
@@ -216,3 +226,246 @@ def test_no_met4_runs_over_the_capm_of_another_net(miller):
         own = met4.interacting(kdb.Region(box))
         others = kdb.Region([other_box for other, other_box in units if other != net])
         assert own.count() == 1 and (own & others).is_empty(), net
+
+
+# MET4 STRIPS
+
+def wider_than(met4, width):
+    """Whether some part of met4 is wider than width in both directions."""
+    return not met4.sized(-(width // 2 + 1)).is_empty()
+
+
+def test_the_width_probe_finds_one_grid_step_past_the_strip():
+    cross = kdb.Region([kdb.Box(0, 0, 20000, STRIP), kdb.Box(9850, -5000, 10150, 5000)]).merged()
+    assert not wider_than(cross, STRIP)
+    assert wider_than(kdb.Region(kdb.Box(0, 0, 20000, STRIP + ly.GRID)), STRIP)
+
+
+@pytest.mark.parametrize("count", [1, 4, 6])
+def test_the_met4_over_each_unit_is_one_strip_with_its_via3(tmp_path, count):
+    entries = copy.deepcopy(SIZED)
+    for entry in entries[:2]:
+        entry["count"] = count
+    gds, _ = write_array(array_spec(entries), tmp_path, tmp_path)
+    layout, top = read(gds)
+    met4, via3 = region(layout, top, ly.MET4), region(layout, top, ly.VIA3)
+    inset = WIRE // 2 + 1
+    for polygon in region(layout, top, ly.CAPM).each():
+        unit = polygon.bbox()
+        over = met4 & kdb.Region(unit)
+        assert not wider_than(over, STRIP), unit
+
+        # Less the 300 nm wires, one strip is left, across the unit to
+        # 75 nm from its ends (the via3's 140 nm in capm less 65 nm in met4)
+        core = over.sized(-inset)
+        assert core.count() == 1 and core[0].is_box(), unit
+        sides = sorted((core.bbox().width() + 2 * inset, core.bbox().height() + 2 * inset))
+        assert sides[0] == STRIP and sides[1] in (unit.width() - 150, unit.height() - 150), unit
+
+        vias = via3 & kdb.Region(unit)
+        assert (vias - vias.inside(over)).is_empty()
+        length = sides[1] + 150
+        assert vias.count() >= 2 * ((length - 2 * 140 - 200) // 400 + 1), unit
+
+
+# PINS
+
+def pins_of(gds):
+    """(labels, metal, box) of every pin shape, and the cell's outline."""
+    layout, top = read(gds)
+    found = []
+    for metal, (pin_layer, label_layer) in ly.PIN_LAYERS.items():
+        index = layout.find_layer(*pin_layer)
+        if index is None:
+            continue
+        texts = [(shape.text_string, shape.text_pos) for shape in top.shapes(layout.layer(*label_layer)).each()
+                 if shape.is_text()]
+        for shape in top.shapes(index).each():
+            box = shape.bbox()
+            found.append(([name for name, point in texts if box.contains(point)], metal, box))
+    return found, top.bbox()
+
+
+def edge_and_span(box, outline):
+    for edge, touches, span in (("top", box.top == outline.top, (box.left, box.right)),
+                                ("bottom", box.bottom == outline.bottom, (box.left, box.right)),
+                                ("left", box.left == outline.left, (box.bottom, box.top)),
+                                ("right", box.right == outline.right, (box.bottom, box.top))):
+        if touches:
+            return edge, span
+    return None, None
+
+
+def assert_pins_on_tracks(gds, ports):
+    found, outline = pins_of(gds)
+    placed = {}
+    for names, metal, box in found:
+        assert len(names) == 1, box
+        edge, span = edge_and_span(box, outline)
+        assert edge is not None, (names, box)
+        low, high = span
+        assert high - low >= 300, names
+        assert (low + high) % (2 * ROUTER_TRACK) == 0, names
+        assert names[0] not in placed
+        placed[names[0]] = (metal, edge, (low + high) // 2)
+    assert sorted(placed) == sorted(ports)
+    tracks = [(edge, track) for _, edge, track in placed.values()]
+    assert len(set(tracks)) == len(tracks)
+    return placed
+
+
+def test_each_pin_of_the_sized_array_stands_on_a_router_track_at_the_outline(miller):
+    placed = assert_pins_on_tracks(miller[0], ["OUT", "tn2", "bn2", "xp", "yn"])
+    assert {net: place[:2] for net, place in placed.items()} == {
+        "OUT": (ly.MET3, "bottom"), "tn2": (ly.MET4, "top"), "bn2": (ly.MET4, "bottom"), "xp": (ly.MET4, "left"),
+        "yn": (ly.MET4, "right")}
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 5, 6])
+def test_each_pin_stands_on_a_router_track_at_other_cell_counts(tmp_path, count):
+    entries = copy.deepcopy(SIZED)
+    for entry in entries[:2]:
+        entry["count"] = count
+    gds, _ = write_array(array_spec(entries), tmp_path, tmp_path)
+    assert_pins_on_tracks(gds, ["OUT", "tn2", "bn2", "xp", "yn"])
+
+
+def test_the_single_units_beside_a_second_plate_leave_on_the_top_and_bottom_edges(tmp_path):
+    entries = copy.deepcopy(SIZED) + [{"name": "CX", "top": "VSS", "bottom": "nx", "w_um": 5.0, "l_um": 5.0,
+                                       "count": 1},
+                                      {"name": "CY", "top": "VSS", "bottom": "ny", "w_um": 3.0, "l_um": 4.0,
+                                       "count": 1}]
+    gds, _ = write_array(array_spec(entries), tmp_path, tmp_path)
+    placed = assert_pins_on_tracks(gds, ["OUT", "VSS", "tn2", "bn2", "xp", "yn", "nx", "ny"])
+    assert placed["yn"][1] == "bottom" and placed["nx"][1] == "top"
+    assert placed["xp"][1] == "left" and placed["ny"][1] == "right"
+
+
+def pin_cell(*pins):
+    layout = ly.new_layout()
+    canvas = ly.Canvas(layout, "pins")
+    canvas.box(ly.BOUNDARY, 0, 0, 20 * ROUTER_TRACK, 20 * ROUTER_TRACK)
+    for metal, net, box in pins:
+        canvas.pin(metal, net, *box)
+    return layout, canvas.cell
+
+
+TRACK_X = 5 * ROUTER_TRACK
+EDGE = 20 * ROUTER_TRACK
+
+
+@pytest.mark.parametrize("pins", [
+    [(ly.MET4, "a", (TRACK_X - 150, EDGE - 1000, TRACK_X + 150, EDGE))],
+    [(ly.MET4, "a", (0, TRACK_X - 150, 1000, TRACK_X + 150)), (ly.MET3, "b", (TRACK_X - 150, 0, TRACK_X + 150, 1000))],
+])
+def test_pins_on_a_track_at_the_outline_are_accepted(pins):
+    layout, cell = pin_cell(*pins)
+    check_pins("pins", layout, cell)
+
+
+@pytest.mark.parametrize("pins, says", [
+    ([(ly.MET4, "a", (TRACK_X - 145, EDGE - 1000, TRACK_X + 150, EDGE))], "295 nm wide along the top edge"),
+    ([(ly.MET4, "a", (TRACK_X - 145, EDGE - 1000, TRACK_X + 155, EDGE))], "centred at 4605 nm, off the 920 nm"),
+    ([(ly.MET4, "a", (TRACK_X - 150, EDGE - 1005, TRACK_X + 150, EDGE - 5))], "does not reach the outline"),
+    ([(ly.MET4, "a", (TRACK_X - 150, 0, TRACK_X + 150, 1000)), (ly.MET3, "b", (TRACK_X - 150, 0, TRACK_X + 150, 1000))],
+     "stand on one track of the bottom edge"),
+    ([(ly.MET4, "a", (TRACK_X - 150, EDGE - 1000, TRACK_X + 150, EDGE)),
+      (ly.MET4, "a", (TRACK_X - 150, EDGE - 1000, TRACK_X + 850, EDGE - 700))], "is not a rectangle"),
+])
+def test_a_pin_off_its_track_or_short_of_the_outline_is_refused(pins, says):
+    layout, cell = pin_cell(*pins)
+    with pytest.raises(MimError, match=says):
+        check_pins("pins", layout, cell)
+
+
+# RULES READ BACK
+
+def met4_cell(*boxes):
+    layout = ly.new_layout()
+    canvas = ly.Canvas(layout, "miller")
+    canvas.box(ly.BOUNDARY, 0, 0, 10000, 10000)
+    for box in boxes:
+        canvas.box(ly.MET4, *box)
+    return layout, canvas.cell
+
+
+@pytest.mark.parametrize("boxes, says", [
+    ([(1000, 1000, 1295, 5000)], r"m4\.1"),
+    ([(1000, 1000, 2000, 5000), (2295, 1000, 3295, 5000)], r"m4\.2"),
+])
+def test_met4_one_step_inside_the_kit_is_refused(boxes, says):
+    layout, cell = met4_cell(*boxes)
+    with pytest.raises(MimError, match=says):
+        check_drawn(array_spec(SIZED), layout, cell, PLATE_CLEARANCE)
+
+
+def test_met4_at_the_kit_width_and_space_is_accepted():
+    layout, cell = met4_cell((1000, 1000, 1300, 5000), (1600, 1000, 1900, 5000))
+    check_drawn(array_spec(SIZED), layout, cell, PLATE_CLEARANCE)
+
+
+# KEEPOUTS
+
+SMALL = [{"name": "CA", "top": "OUT", "bottom": "na", "w_um": 5.0, "l_um": 4.0, "count": 2},
+         {"name": "CB", "top": "OUT", "bottom": "nb", "w_um": 3.0, "l_um": 3.0, "count": 1}]
+
+
+def plate_boxes(layout, top):
+    plates = (region(layout, top, ly.MET3) - region(layout, top, ly.MET3_PIN)).interacting(
+        region(layout, top, ly.CAPM))
+    return sorted((polygon.bbox() for polygon in plates.each()), key=lambda box: (box.left, box.bottom))
+
+
+def test_the_keepouts_of_a_small_array_are_its_plate_grown_and_its_units():
+    layout, cell = build_array(array_spec(SMALL))
+    found = keepouts(cell)
+    assert found["met3"] == [cell.bbox()]
+    assert found["met3"] == [box.enlarged(1200, 1200) for box in plate_boxes(layout, cell)]
+    assert sorted((box.width(), box.height()) for box in found["met4"]) == [(3000, 3000), (5000, 4000),
+                                                                             (5000, 4000)]
+    assert set(found["met4"]) == {polygon.bbox() for polygon in region(layout, cell, ly.CAPM).each()}
+    own = region(layout, cell, ly.MET4) - kdb.Region(found["met4"])
+    assert not own.is_empty()
+
+
+def test_each_of_two_plates_has_its_own_met3_keepout():
+    entries = SMALL + [{"name": "CX", "top": "VSS", "bottom": "nx", "w_um": 4.0, "l_um": 4.0, "count": 1}]
+    layout, cell = build_array(array_spec(entries), clearance=2000)
+    found = keepouts(cell)
+    plates = plate_boxes(layout, cell)
+    assert len(plates) == 2
+    assert found["met3"] == [box.enlarged(1200, 1200) for box in plates]
+    assert len(found["met4"]) == 4
+
+
+def keepout_cell(met3, capm):
+    """A layout and its one cell, which must be held together."""
+    layout = ly.new_layout()
+    canvas = ly.Canvas(layout, "garbled")
+    for box in met3:
+        canvas.box(ly.MET3, *box)
+    for box in capm:
+        canvas.box(ly.CAPM, *box)
+    return layout, canvas.cell
+
+
+def test_keepouts_accept_a_plate_at_the_kit_enclosure():
+    _, cell = keepout_cell([(0, 0, 5280, 5280)], [(140, 140, 5140, 5140)])
+    assert keepouts(cell) == {"met3": [kdb.Box(-1200, -1200, 6480, 6480)], "met4": [kdb.Box(140, 140, 5140, 5140)]}
+
+
+@pytest.mark.parametrize("met3, capm, says", [
+    ([(0, 0, 5000, 5000)], [], "holds no capm"),
+    ([(5, 5, 5275, 5275)], [(140, 140, 5140, 5140)], "lies on no bottom plate"),
+    ([(0, 0, 5280, 5280), (5280, 0, 8000, 2000)], [(140, 140, 5140, 5140)], "is not a rectangle"),
+])
+def test_keepouts_of_a_garbled_array_fail(met3, capm, says):
+    _, cell = keepout_cell(met3, capm)
+    with pytest.raises(MimError, match=says):
+        keepouts(cell)
+
+
+@pytest.mark.parametrize("cell, says", [(None, "not from None"), ("miller.gds", "not from 'miller.gds'")])
+def test_keepouts_of_a_missing_cell_fail(cell, says):
+    with pytest.raises(MimError, match=says):
+        keepouts(cell)
