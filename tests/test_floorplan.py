@@ -32,10 +32,59 @@ def test_a_group_outside_the_outline_fails_with_its_name():
 
 
 def test_an_unknown_or_missing_group_fails():
-    sizes = {name: (1000, 1000) for column in floorplan.COLUMNS for name in column}
-    nets = {name: {"a"} for name in sizes}
-    with pytest.raises(FloorplanError, match="missing miller, decap|missing decap, miller"):
-        floorplan.arrange(sizes, nets)
+    boxes = {name: kdb.Box(0, 0, 1000, 1000) for name in floorplan.wanted() if name not in ("decap", "miller")}
+    with pytest.raises(FloorplanError, match="missing decap, miller"):
+        floorplan.arrange(boxes)
+    boxes.update(decap=kdb.Box(0, 0, 1000, 1000), miller=kdb.Box(0, 0, 1000, 1000), extra=kdb.Box(0, 0, 10, 10))
+    with pytest.raises(FloorplanError, match="unknown extra"):
+        floorplan.arrange(boxes)
+
+
+# ARRANGEMENT
+
+def box_of(width, height, left=-1235, bottom=-2345):
+    return kdb.Box(left, bottom, left + width, bottom + height)
+
+
+def boxes_as_built():
+    """The groups' boxes of the build of commit 78e9dcd (build/reports/placement.md), each with its lower
+    left corner off the track grid."""
+    sizes = {"bias": (48640, 140960), "sum_top": (157710, 46160), "class_ab": (21430, 15710),
+             "output": (18140, 19640), "pair_n": (67430, 21150), "switch_mirror": (45930, 12190),
+             "tail": (60620, 41990), "pair_p": (86100, 33710), "r1": (26120, 25020), "sum_bottom": (136710, 46050),
+             "decap": (188090, 58800), "miller": (69400, 68000)}
+    return {name: box_of(*size) for name, size in sizes.items()}
+
+
+def test_groups_move_by_whole_met3_tracks():
+    boxes = boxes_as_built()
+    for name, item in floorplan.arrange(boxes).items():
+        assert (item.x - boxes[name].left) % floorplan.STEP == 0, name
+        assert (item.y - boxes[name].bottom) % floorplan.STEP == 0, name
+
+
+def test_only_the_miller_array_lies_over_another_group():
+    placed = floorplan.arrange(boxes_as_built())
+    assert placed["miller"].box.overlaps(placed["decap"].box)
+    floorplan.check_overlaps(placed.values())
+    with pytest.raises(FloorplanError, match="groups decap and miller overlap"):
+        floorplan.check_overlaps(placed.values(), allowed={})
+
+
+def test_the_outline_of_the_built_groups_keeps_within_its_ratio():
+    placed = floorplan.arrange(boxes_as_built())
+    block = outline(placed)
+    check_inside(placed, block)
+    assert floorplan.check_ratio(placed, block) <= 1.5
+
+
+# 1000 um2 of groups in an outline of 1500 um2 is just at the limit, and one
+# of 1500.1 um2 just past it.
+def test_a_ratio_just_past_the_limit_fails():
+    placed = {"a": Placed("a", 0, 0, 10000, 100000)}
+    floorplan.check_ratio(placed, kdb.Box(0, 0, 15000, 100000))
+    with pytest.raises(FloorplanError, match="1.500 times|1.501 times"):
+        floorplan.check_ratio(placed, kdb.Box(0, 0, 15001, 100000))
 
 
 # HALF-PERIMETERS

@@ -11,27 +11,30 @@ import klayout.db as kdb
 from . import layers as ly
 
 TRACK = 460               # the router's track pitch, nm
-CHANNEL_SPARE = 4         # tracks beside those of the nets that cross a channel
-RAIL_W = 4600
-RAIL_SPACE = 1380
-PIN = 2300
+STEP = 2 * TRACK          # groups move by whole met3 and met4 tracks
+CHANNEL = 6 * TRACK       # between two groups
+RAIL_W = 1840
+RAIL_SPACE = 920
+# The groups to the outline: a track, the VDD rail, a track and the VSS rail
+MARGIN = RAIL_SPACE + RAIL_W + RAIL_SPACE + RAIL_W
 RAILS = ("VDD", "VSS")
+LIMIT_RATIO = 1.5         # outline to the groups' area
 WIRE_W_UM = 0.3           # the width of a signal wire in the estimate
 
 # ARRANGEMENT
-# Columns from left to right, each stacked from the top, and a band along
-# the bottom. The pairs stand in the middle with their tail and switch, the
-# summing halves in the next column (sum_bottom comes level with the tail
-# and sum_top mostly beside pair_p), class_ab and the output towards OUT on
-# the right, and the bias and r1 on the left.
-COLUMNS = [
-    ["bias", "r1"],
-    ["tail", "pair_p", "pair_n", "switch_mirror"],
-    ["sum_bottom", "sum_top"],
-    ["class_ab", "output"],
-]
-BAND = ["decap", "miller"]
-PINS = {"VDD": "top", "VSS": "bottom", "INP": "left", "INN": "left", "OUT": "right"}
+# The bias column stands on the left and the signal path in rows on its
+# right, from the top: sum_top beside the output stage, the two pairs with
+# their tails, and sum_bottom. A tuple stacks its groups, each centred on
+# the stack's middle, so pair_n (whose drains sum_top takes) stands over
+# pair_p (whose drains sum_bottom takes) and their inputs lie mirrored. The
+# decap band runs under both, and the Miller array sits over the decap rows
+# at the band's left end, under the bias column.
+LEFT = ["bias"]
+ROWS = [["sum_top", ("class_ab", "output")],
+        [("pair_n", "pair_p"), "tail", ("switch_mirror", "r1")],
+        ["sum_bottom"]]
+BAND = "decap"
+OVER = {"miller": "decap"}          # a group that may lie over another's rows
 
 
 class FloorplanError(ValueError):
@@ -41,7 +44,7 @@ class FloorplanError(ValueError):
 @dataclass
 class Placed:
     name: str
-    x: int                    # lower left, nm
+    x: int                    # lower left of the group's bounding box, nm
     y: int
     width: int
     height: int
@@ -55,74 +58,114 @@ class Placed:
         return (self.x + self.width / 2, self.y + self.height / 2)
 
 
-def on_grid(value):
-    return TRACK * -(-value // TRACK)
+def on_grid(value, pitch=TRACK):
+    return pitch * -(-value // pitch)
 
 
-def channel(nets, left, right):
-    """Width of the channel between two sets of groups: a track for every
-    net that joins them, and a few more."""
-    crossing = set().union(*(nets[name] for name in left)) & set().union(*(nets[name] for name in right))
-    return on_grid((len(crossing - set(RAILS)) + CHANNEL_SPARE) * TRACK)
+def members(item):
+    return list(item) if isinstance(item, tuple) else [item]
 
 
-def arrange(sizes, nets):
-    """Every group's lower left corner on the track grid, and the outline
-    of the groups. sizes maps a group to its (width, height) in nm, and nets
-    to the block nets that it carries."""
-    wanted = [name for column in COLUMNS for name in column] + BAND
-    missing = [name for name in wanted if name not in sizes]
-    unknown = [name for name in sizes if name not in wanted]
+def wanted():
+    names = list(LEFT)
+    for row in ROWS:
+        for item in row:
+            names += members(item)
+    return names + [BAND] + list(OVER)
+
+
+def arrange(boxes, nets=None):
+    """Every group's bounding box in the block. boxes maps a group to its
+    bounding box (kdb.Box) in its own cell, and each group is moved by a
+    whole number of met3 tracks so that its access points stay on the
+    router's grid."""
+    names = wanted()
+    missing = [name for name in names if name not in boxes]
+    unknown = [name for name in boxes if name not in names]
     if missing or unknown:
-        raise FloorplanError(f"the floorplan places {', '.join(wanted)}; missing {', '.join(missing) or 'none'}, "
+        raise FloorplanError(f"the floorplan places {', '.join(names)}; missing {', '.join(missing) or 'none'}, "
                              f"unknown {', '.join(unknown) or 'none'}")
     placed = {}
-    x = 0
-    tops = []
-    for index, column in enumerate(COLUMNS):
-        width = on_grid(max(sizes[name][0] for name in column))
-        y = 0
-        for position, name in enumerate(column):
-            group_width, group_height = sizes[name]
-            if position:
-                y -= channel(nets, [column[position - 1]], [name])
-            y -= on_grid(group_height)
-            placed[name] = Placed(name, x + TRACK * ((width - group_width) // 2 // TRACK), y, group_width,
-                                  group_height)
-        tops.append(y)
-        if index + 1 < len(COLUMNS):
-            x += width + channel(nets, column, COLUMNS[index + 1])
-    band_top = min(tops) - channel(nets, [name for column in COLUMNS for name in column], BAND)
-    # The band ends under the output column, so that the Miller array lies near OUT
-    right = max(item.x + item.width for item in placed.values())
-    width = sum(on_grid(sizes[name][0]) for name in BAND)
-    width += sum(channel(nets, [BAND[index - 1]], [BAND[index]]) for index in range(1, len(BAND)))
-    x = max(0, on_grid(right - width))
-    for position, name in enumerate(BAND):
-        group_width, group_height = sizes[name]
-        if position:
-            x += channel(nets, [BAND[position - 1]], [name])
-        placed[name] = Placed(name, x, band_top - on_grid(group_height), group_width, group_height)
-        x += on_grid(group_width)
+
+    def put(name, x, top):
+        """The group with its box's left edge at or right of x and its top
+        at or below top."""
+        box = boxes[name]
+        dx = on_grid(x - box.left, STEP)
+        dy = -on_grid(box.top - top, STEP)
+        placed[name] = Placed(name, box.left + dx, box.bottom + dy, box.width(), box.height())
+        return placed[name]
+
+    def size(item):
+        names = members(item)
+        width = max(on_grid(boxes[name].width(), STEP) for name in names) + STEP
+        height = sum(on_grid(boxes[name].height(), STEP) + STEP for name in names) + CHANNEL * (len(names) - 1)
+        return width, height
+
+    # LEFT COLUMN
+    top = 0
+    for name in LEFT:
+        item = put(name, 0, top)
+        top = item.y - CHANNEL
+    left = max(placed[name].x + placed[name].width for name in LEFT) + CHANNEL
+
+    # ROWS
+    widths = [sum(size(item)[0] for item in row) + CHANNEL * (len(row) - 1) for row in ROWS]
+    right = left + max(widths)
+    top = 0
+    for index, row in enumerate(ROWS):
+        # The last row keeps to the right, which leaves room for the Miller array over the band's left end
+        x = left if index + 1 < len(ROWS) else right - widths[index]
+        for item in row:
+            y = top
+            width = size(item)[0]
+            for name in members(item):
+                group = put(name, x + (width - boxes[name].width()) // 2, y)
+                y = group.y - CHANNEL
+            x += width + CHANNEL
+        top -= max(size(item)[1] for item in row) + CHANNEL
+
+    # BAND
+    bottom = min(item.y for item in placed.values()) - CHANNEL
+    band = put(BAND, 0, bottom)
+    for name, under in OVER.items():
+        box = boxes[name]
+        dx = on_grid(band.x - box.left, STEP)
+        dy = on_grid(band.y - box.bottom, STEP)
+        placed[name] = Placed(name, box.left + dx, box.bottom + dy, box.width(), box.height())
     check_overlaps(placed.values())
     return placed
 
 
-def check_overlaps(placed):
+def check_overlaps(placed, allowed=OVER):
     items = list(placed)
     for index, first in enumerate(items):
         for second in items[index + 1:]:
+            if allowed.get(first.name) == second.name or allowed.get(second.name) == first.name:
+                continue
             if first.box.overlaps(second.box):
                 raise FloorplanError(f"groups {first.name} and {second.name} overlap")
 
 
-def outline(placed):
-    """The block's outline: the groups, a channel, and the two met4 rails."""
+def groups_box(placed):
     box = kdb.Box()
     for item in placed.values():
         box += item.box
-    margin = CHANNEL_SPARE * TRACK + 2 * (RAIL_W + RAIL_SPACE)
-    return box.enlarged(margin, margin)
+    return box
+
+
+def outline(placed):
+    """The block's outline: the groups, a track, the two met4 rails with a
+    track between, on the met3 grid."""
+    box = groups_box(placed).enlarged(MARGIN, MARGIN)
+    return kdb.Box(-on_grid(-box.left, STEP), -on_grid(-box.bottom, STEP), on_grid(box.right, STEP),
+                   on_grid(box.top, STEP))
+
+
+def groups_area(placed):
+    """um2 of the groups' own boxes, the Miller array's too although it lies
+    over the decap rows."""
+    return sum(item.width * item.height for item in placed.values()) / 1e6
 
 
 def check_inside(placed, block):
@@ -166,51 +209,7 @@ def wiring(placed, nets, per_um):
     return {net: length * per_um for net, length in half_perimeters(placed, nets).items()}
 
 
-# DRAWING
-
-def draw(placed, gds_dir, block_name="r2r_opamp_placed"):
-    layout = ly.new_layout()
-    top = ly.Canvas(layout, block_name)
-    for item in placed.values():
-        path = Path(gds_dir) / f"{item.name}.gds"
-        if not path.is_file():
-            raise FloorplanError(f"{path} is missing: run make layout")
-        other = kdb.Layout()
-        other.read(str(path))
-        source = other.top_cell()
-        cell = layout.create_cell(item.name)
-        cell.copy_tree(source)
-        box = cell.bbox()
-        top.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(item.x - box.left, item.y - box.bottom)))
-    block = outline(placed)
-    check_inside(placed, block)
-
-    # RAILS AND PINS
-    for index, net in enumerate(("VSS", "VDD")):
-        inset = index * (RAIL_W + RAIL_SPACE)
-        outer = block.enlarged(-inset, -inset)
-        inner = outer.enlarged(-RAIL_W, -RAIL_W)
-        for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, inner.bottom),
-                               (outer.left, inner.top, outer.right, outer.top),
-                               (outer.left, inner.bottom, inner.left, inner.top),
-                               (inner.right, inner.bottom, outer.right, inner.top)):
-            top.box(ly.MET4, x1, y1, x2, y2)
-    for net, side in PINS.items():
-        x, y = pin_place(placed, block, net, side)
-        top.pin(ly.MET4, net, x, y, x + PIN, y + PIN)
-    return layout, top.cell, block
-
-
-def pin_place(placed, block, net, side):
-    if side == "top":
-        return ly.snap(block.center().x - PIN // 2), block.top - PIN
-    if side == "bottom":
-        return ly.snap(block.center().x + 2 * PIN), block.bottom
-    if side == "right":
-        return block.right - PIN, ly.snap(placed["output"].centre[1])
-    offset = -2 * PIN if net == "INP" else 2 * PIN
-    return block.left, ly.snap(placed["pair_p"].y + offset)
-
+# REPORT
 
 def report(placed, block, lengths, capacitance, run):
     lines = ["# Placement", "", f"Written by python -m jurna.layout.floorplan in the run {run}.", "",
@@ -218,14 +217,25 @@ def report(placed, block, lengths, capacitance, run):
     for item in placed.values():
         lines.append(f"| {item.name} | {item.x / 1000:.2f} | {item.y / 1000:.2f} | {item.width / 1000:.2f} | "
                      f"{item.height / 1000:.2f} | {item.width * item.height / 1e6:.0f} |")
-    groups = sum(item.width * item.height for item in placed.values()) / 1e6
-    lines += ["", f"Outline {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, "
-                  f"{block.width() * block.height() / 1e6:.0f} um2, of which the groups hold {groups:.0f} um2.",
+    groups = groups_area(placed)
+    area = block.width() * block.height() / 1e6
+    over = ", ".join(f"{name} over {under}" for name, under in OVER.items())
+    lines += ["", f"Outline {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, {area:.0f} um2. "
+                  f"The groups hold {groups:.0f} um2 ({over}), so the outline is {area / groups:.3f} times "
+                  f"the groups' area against at most {LIMIT_RATIO}.",
               "", "## Wiring estimate", "",
               "| Net | Half-perimeter (um) | Capacitance (fF) |", "|---|---|---|"]
     for net, length in sorted(lengths.items(), key=lambda item: -item[1]):
         lines.append(f"| {net} | {length:.1f} | {capacitance[net] * 1e15:.2f} |")
     return "\n".join(lines) + "\n"
+
+
+def check_ratio(placed, block):
+    ratio = block.width() * block.height() / 1e6 / groups_area(placed)
+    if ratio > LIMIT_RATIO:
+        raise FloorplanError(f"the outline {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um is "
+                             f"{ratio:.3f} times the groups' area, more than {LIMIT_RATIO}")
+    return ratio
 
 
 # COMMAND
@@ -246,7 +256,7 @@ def group_nets(data):
 
 
 def group_sizes(data):
-    """Width and height of every group as the generators draw it from the
+    """The bounding box of every group as the generators draw it from the
     sizing data, without writing a file."""
     from .group import build_group
     from .groups import group_specs, pair_specs
@@ -257,8 +267,7 @@ def group_sizes(data):
     def size(built):
         # The cell lives only as long as its layout
         layout, cell = built
-        box = cell.bbox()
-        return (box.width(), box.height())
+        return cell.bbox()
 
     sizes = {spec.name: size(build_group(spec)) for spec in group_specs(data["devices"])}
     sizes.update({spec.name: size(build_pair(spec)) for spec in pair_specs(data["pairs"])})
@@ -276,6 +285,7 @@ def estimate(data):
 
 
 def sizes_from_gds(names, gds_dir):
+    """The bounding box of every group's cell as written."""
     sizes = {}
     for name in names:
         path = Path(gds_dir) / f"{name}.gds"
@@ -283,8 +293,7 @@ def sizes_from_gds(names, gds_dir):
             raise FloorplanError(f"{path} is missing: run make layout")
         layout = kdb.Layout()
         layout.read(str(path))
-        box = layout.top_cell().bbox()
-        sizes[name] = (box.width(), box.height())
+        sizes[name] = layout.top_cell().bbox()
     return sizes
 
 
@@ -292,19 +301,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jurna.layout.floorplan")
     parser.add_argument("--sizing", default="build/sizing.json")
     parser.add_argument("--gds", default="build/gds")
-    parser.add_argument("--out", default="build/gds/r2r_opamp_placed.gds")
     parser.add_argument("--report", default="build/reports/placement.md")
     args = parser.parse_args(argv)
     try:
         data = json.loads(Path(args.sizing).read_text())
         nets = group_nets(data)
         placed = arrange(sizes_from_gds(nets, args.gds), nets)
-        layout, cell, block = draw(placed, args.gds)
+        block = outline(placed)
+        check_inside(placed, block)
+        check_ratio(placed, block)
         lengths = half_perimeters(placed, nets)
         per_um = met2_per_um()
         capacitance = {net: length * per_um for net, length in lengths.items()}
-        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(args.out))
         text = report(placed, block, lengths, capacitance, data.get("run", {}).get("run", "?"))
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(text)
