@@ -69,3 +69,56 @@ def test_a_missing_run_fails(tmp_path):
 
 def test_a_corner_given_twice_fails(tmp_path):
     assert run(tmp_path, CASES / "tt.txt", CASES / "tt.txt")[0] == 1
+
+
+# PEAK CURRENTS
+# tt peaks at 0.15 mA on OUT and 0.43 mA on the supply, ff_cold at 0.2 and
+# 0.41 mA, so OUT's worst is ff_cold and the supply's tt.
+
+def sized(tmp_path, out=0.2, supply=0.43):
+    path = tmp_path / "currents.toml"
+    path.write_text(f"[peak_ma]\nOUT = {out}\nVDD = {supply}\nVSS = {supply}\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")])
+def test_the_highest_peak_of_each_net_is_kept_in_either_order(order):
+    runs = [step.read_run(CASES / f"{corner}.txt") for corner in order]
+    found = step.peaks(runs)
+    assert found["OUT"] == (0.2, "ff_cold")
+    assert found["VDD"] == found["VSS"] == (0.43, "tt")
+
+
+def test_peaks_at_the_sized_currents_pass_and_just_past_them_fail(tmp_path):
+    runs = [step.read_run(CASES / f"{corner}.txt") for corner in ("tt", "ff_cold")]
+    step.check_currents(runs, step.read_currents(sized(tmp_path)))
+    with pytest.raises(step.StepError, match="OUT 0.2 mA at ff_cold against 0.1999 mA"):
+        step.check_currents(runs, step.read_currents(sized(tmp_path, out=0.1999)))
+    with pytest.raises(step.StepError, match="VDD 0.43 mA at tt against 0.4299 mA"):
+        step.check_currents(runs, step.read_currents(sized(tmp_path, supply=0.4299)))
+
+
+def test_written_currents_read_back(tmp_path):
+    runs = [step.read_run(CASES / f"{corner}.txt") for corner in ("tt", "ff_cold")]
+    path = tmp_path / "written.toml"
+    path.write_text(step.currents_text(runs, "the cases"))
+    assert step.read_currents(path) == {"OUT": 0.2, "VDD": 0.43, "VSS": 0.43}
+
+
+@pytest.mark.parametrize("text", ["", "[peak_ma]\nOUT = 0.2\nVDD = 0.4\n", "[peak_ma]\nOUT = 0\nVDD = 1\nVSS = 1\n",
+                                  "[peak_ma]\nOUT = \"high\"\nVDD = 1\nVSS = 1\n", "[peak_ma\n"])
+def test_a_missing_or_garbled_currents_file_fails(tmp_path, text):
+    path = tmp_path / "currents.toml"
+    path.write_text(text)
+    with pytest.raises(step.StepError):
+        step.read_currents(path)
+    with pytest.raises(step.StepError, match="missing"):
+        step.read_currents(tmp_path / "none.toml")
+
+
+def test_a_run_without_its_peak_current_fails(tmp_path):
+    text = (CASES / "tt.txt").read_text().replace(", out_peak_ma=0.15", "")
+    path = tmp_path / "tt.txt"
+    path.write_text(text)
+    with pytest.raises(step.StepError, match="no out_peak_ma"):
+        step.read_run(path)

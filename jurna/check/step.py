@@ -11,6 +11,11 @@ LINE = re.compile(r"^step (?P<where>\S+)( [^:]*)?: (?P<figures>.+)$")
 PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
+# The router sizes the wires of OUT and the supplies from the peak currents
+# of this bench, which a later run must not exceed
+CURRENTS = {"OUT": "out_peak_ma", "VDD": "supply_peak_ma", "VSS": "supply_peak_ma"}
+
+
 class StepError(ValueError):
     pass
 
@@ -20,7 +25,7 @@ def names():
     found = []
     for figure, _ in FIGURES:
         found += [f"{figure}_{edge}_{UNITS[figure]}" for edge in EDGES] + [f"{figure}_{UNITS[figure]}"]
-    return found
+    return found + sorted(set(CURRENTS.values()))
 
 
 def read_run(path):
@@ -64,6 +69,59 @@ def check_worst(where, figures):
                             f"({expected:g})")
 
 
+# PEAK CURRENTS
+
+def peaks(runs):
+    """The highest peak current of each net over the runs, mA, with the
+    corner that gave it."""
+    found = {}
+    for net, name in CURRENTS.items():
+        values = []
+        for where, figures in runs:
+            if name not in figures:
+                raise StepError(f"{where}: the step bench printed no {name}")
+            if not figures[name] > 0:
+                raise StepError(f"{where}: {name} = {figures[name]:g} cannot be right")
+            values.append((figures[name], where))
+        found[net] = max(values)
+    return found
+
+
+def currents_text(runs, run):
+    lines = [f"# Peak currents of the step bench, written by python -m jurna.check.step --write-currents from "
+             f"signoff sim on {run}", "", "[peak_ma]"]
+    for net, (value, where) in peaks(runs).items():
+        lines.append(f"{net} = {value:.4g}    # {where}")
+    return "\n".join(lines) + "\n"
+
+
+def read_currents(path):
+    import tomllib
+    path = Path(path)
+    if not path.is_file():
+        raise StepError(f"{path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())["peak_ma"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise StepError(f"{path} is garbled ({type(error).__name__} {error})") from None
+    found = {}
+    for net in CURRENTS:
+        value = table.get(net)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise StepError(f"{path}: peak_ma.{net} = {value!r} is no current")
+        found[net] = float(value)
+    return found
+
+
+def check_currents(runs, sized):
+    """Every peak current of these runs must stay at or below the one that
+    the wires were sized for."""
+    over = [f"{net} {value:.4g} mA at {where} against {sized[net]:.4g} mA"
+            for net, (value, where) in peaks(runs).items() if value > sized[net]]
+    if over:
+        raise StepError("a peak current is above the one the wires were sized for: " + ", ".join(over))
+
+
 def report(runs, netlist):
     lines = ["# Step response", "",
              f"Unity-gain follower, 0.5 V step from 0.5 V and back, settling to 0.1% of the step. "
@@ -77,6 +135,8 @@ def report(runs, netlist):
     slowest = min(runs, key=lambda run: run[1]["slew_v_us"])
     longest = max(runs, key=lambda run: run[1]["settle_ns"])
     largest = max(runs, key=lambda run: run[1]["overshoot_pct"])
+    lines += ["", "| Net | Peak current (mA) | Corner |", "|---|---|---|"]
+    lines += [f"| {net} | {value:.4g} | {where} |" for net, (value, where) in peaks(runs).items()]
     lines += ["", f"Lowest slew rate {slowest[1]['slew_v_us']:.4g} V/us at {slowest[0]}, "
               f"longest settling {longest[1]['settle_ns']:.4g} ns at {longest[0]}, "
               f"largest overshoot {largest[1]['overshoot_pct']:.3g}% at {largest[0]}.", ""]
@@ -88,6 +148,8 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="signoff sim output of the step bench, one per corner")
     parser.add_argument("--out", required=True)
     parser.add_argument("--netlist", default="schematic (the block is not laid out yet)")
+    parser.add_argument("--currents", help="the peak currents that the wires were sized for, which no run may pass")
+    parser.add_argument("--write-currents", help="write the runs' peak currents here")
     args = parser.parse_args(argv)
     try:
         runs = [read_run(path) for path in args.runs]
@@ -96,6 +158,10 @@ def main(argv=None):
             raise StepError(f"a corner is given twice: {', '.join(corners)}")
         for where, figures in runs:
             check_worst(where, figures)
+        if args.currents:
+            check_currents(runs, read_currents(args.currents))
+        if args.write_currents:
+            Path(args.write_currents).write_text(currents_text(runs, args.netlist))
     except StepError as error:
         print(f"step report: FAIL, {error}", file=sys.stderr)
         return 1
