@@ -18,7 +18,8 @@ TABLE_JOBS ?= 5
 # and a folder of its own.
 TEST_JOBS ?= $(shell nproc)
 
-.PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout floorplan layout-check signoff \
+.PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout groups block extraction \
+	floorplan layout-check signoff \
 	noise-shares check-prediction check-prediction-tt step margins report crossings junction-study mc test clean
 
 all: tables widthcheck lengthcheck netlist layout floorplan
@@ -74,20 +75,39 @@ crosscheck:
 # The pair cells take the sizer's sizes. A copy that already holds
 # build/sizing.json (a planted fault's) draws from it without re-running the
 # sizer or the tables behind it.
-layout:
+#
+# The routed block and its merged extraction are products of this target too,
+# so a planted fault's copy routes and extracts its own block. signoff
+# extract writes Magic's RC netlist of the block, from which the merge keeps
+# one instance a device.
+layout: groups block extraction
+
+groups:
 	test -f build/sizing.json || $(MAKE) netlist
 	$(PYTHON) -m jurna.layout --pairs build/sizing.json --groups build/sizing.json --capacitors build/sizing.json \
 		--gds build/gds --netlist build/netlist --matches build/gds/matches.json
 
-# The groups placed on the router's grid with the met4 rails and the pins,
-# not a sign-off cell
+block:
+	rm -f build/gds/r2r_opamp.gds
+	$(TIMED) routing $(PYTHON) -m jurna.layout.block --sizing build/sizing.json --gds build/gds --netlist build/netlist \
+		--out build/gds/r2r_opamp.gds --report build/reports/routing.md
+
+extraction:
+	rm -f build/extracted/r2r_opamp.spice build/extracted/r2r_opamp.merged.spice
+	$(TIMED) extraction signoff extract signoff/r2r_opamp.extract.toml r2r_opamp
+	$(TIMED) merge $(PYTHON) -m jurna.layout.merge --extracted build/extracted/r2r_opamp.spice \
+		--schematic build/netlist/r2r_opamp.spice --netlists build/netlist --sizing build/sizing.json \
+		--out build/extracted/r2r_opamp.merged.spice
+	$(PYTHON) -m jurna.layout.block --extracted build/extracted/r2r_opamp.spice --report build/reports/routing.md
+
+# The groups' placement and the sizer's wiring estimate, and a picture of
+# the routed block
 floorplan:
-	$(PYTHON) -m jurna.layout.floorplan --sizing build/sizing.json --gds build/gds \
-		--out build/gds/r2r_opamp_placed.gds --report build/reports/placement.md
-	$(PYTHON) scripts/render_gds.py build/gds/r2r_opamp_placed.gds build/reports/r2r_opamp_placed.png --width 1200
+	$(PYTHON) -m jurna.layout.floorplan --sizing build/sizing.json --gds build/gds --report build/reports/placement.md
+	$(PYTHON) scripts/render_gds.py build/gds/r2r_opamp.gds build/reports/r2r_opamp.png --width 1200
 
 layout-check:
-	$(PYTHON) -m jurna.layout.check $(CHECKED:%=build/gds/%.gds) --matches build/gds/matches.json --report build/reports/layout_check.txt
+	$(PYTHON) -m jurna.layout.check $(CHECKED:%=build/gds/%.gds) build/gds/r2r_opamp.gds --matches build/gds/matches.json --report build/reports/layout_check.txt
 
 signoff:
 	signoff run signoff/r2r_opamp.toml

@@ -160,6 +160,36 @@ def test_mim_units_merge_and_resistor_segments_stay(tmp_path):
     assert resistance(text, "top__label_miller", "top__label_r1") == pytest.approx(30)
 
 
+# Magic names the inner nodes of a resistor chain itself in a whole block,
+# so a segment whose nets are not the schematic's is still known by its model
+# and length, and stays as drawn.
+def test_segments_with_their_own_inner_node_names_stay(tmp_path):
+    schematic = (".subckt tcell top VSS\n"
+                 "XR1_1 top mid VSS sky130_fd_pr__res_high_po W=1.41 L=18.825\n"
+                 "XR1_2 mid VSS VSS sky130_fd_pr__res_high_po W=1.41 L=18.825\n.ends\n")
+    text = merged(tmp_path, extraction(
+        "X0 top__a_10_20t0 net_5_n7 VSS sky130_fd_pr__res_high_po_1p41 l=18.825",
+        "X1 net_5_n7 VSS VSS sky130_fd_pr__res_high_po_1p41 l=18.825",
+        "Rw0 top top__a_10_20t0 4", ports="top VSS"), schematic=schematic)
+    found = elements(text)
+    assert found["X0"][2] == found["X1"][1] == "net_5_n7"
+    assert resistance(text, "top", found["X0"][1]) == pytest.approx(4)
+
+
+def test_a_segment_of_another_length_still_fails(tmp_path, capsys):
+    schematic = ".subckt tcell top VSS\nXR1_1 top VSS VSS sky130_fd_pr__res_high_po W=1.41 L=18.825\n.ends\n"
+    code, _ = run_merge(tmp_path, extraction("X0 top net_5_n7 VSS sky130_fd_pr__res_high_po_1p41 l=9",
+                                             ports="top VSS"), schematic=schematic)
+    assert code == 1
+    assert "matches no device of the schematic" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("node, net", [("bn1__a_12696_n21425t131", "bn1"), ("VDD__label3xt677", "VDD"),
+                                       ("sp__w_29784_n18950t250", "sp"), ("nr", "nr")])
+def test_the_net_of_each_kind_of_node_name(node, net):
+    assert net_of(node) == net
+
+
 # WIRING AND CAPACITANCE
 GATE_NET = [
     finger("X0", "A", "G__label1xt0", "VDD", "VDD"),

@@ -523,7 +523,13 @@ def run(paths, matches_for=None):
     for path in paths:
         try:
             layout, top = load(path)
-            result = judge(layout, top, matches_for.get(top.name), access=True)
+            # A cell of placed groups is judged where its groups stand. Their
+            # corridors then carry the block's wiring, so only a flat group's
+            # corridors are judged.
+            flat_cell = top.child_cells() == 0
+            if not flat_cell:
+                top.flatten(True)
+            result = judge(layout, top, matches_for.get(top.name), access=flat_cell)
         except CheckError as error:
             lines.append(f"FAIL {path}: {error}")
             failed = True

@@ -18,6 +18,7 @@ GROUPS = {
     "output": ["MPO", "MNO"],
 }
 BIAS, DECAP = "bias", "decap"
+BLOCK = "r2r_opamp"
 MATCHES = {
     "switch_mirror": [["MNM1", "MNM2"]],
     "sum_top": [["MP3", "MP4"], ["MP5", "MP6"]],
@@ -117,4 +118,20 @@ def match_table(devices, pairs):
                                           "units": device.fingers // common}
                             for device in members})
         table[spec.name] = entries
+    table[BLOCK] = block_matches(devices)
     return table
+
+
+def block_matches(devices):
+    """Every match of the block, each device named by the block's nets, as
+    the layout check judges them where the groups stand in the block."""
+    entries = []
+    for match in [list(names) for names in PAIRS.values()] + [m for ms in MATCHES.values() for m in ms] + \
+            [m for ms in RATIOS.values() for m in ms]:
+        members = [device_spec(name, devices[name]) for name in match]
+        common = math.gcd(*(device.fingers for device in members))
+        entries.append({device.name: {"kind": "PMOS" if device.pmos else "NMOS", "gate": device.gate,
+                                      "diffusions": sorted({device.drain, device.source}),
+                                      "units": device.fingers // common}
+                        for device in members})
+    return entries

@@ -28,6 +28,7 @@ RESISTOR_MODEL = "sky130_fd_pr__res_high_po"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR_GROUP, MIM_GROUP = "r1", "miller"
 LABEL = "__label"
+SEPARATOR = "__"
 TERMINALS = {"mos": 4, "resistor": 3, "mim": 2}
 FINGER_PARAMS = {"mos": {"w", "l", "ad", "as", "pd", "ps"}, "resistor": {"l"}, "mim": {"w", "l"}}
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -265,7 +266,9 @@ def schematic_parts(schematic, netlists, cell, groups):
 
 # MATCHING
 def net_of(node):
-    return node.split(LABEL, 1)[0]
+    """The net of a node of Magic's RC netlist: the name before the first
+    double underscore (NET__label0xt5, NET__a_120_n340t2, NET__w_5_6t1)."""
+    return node.split(SEPARATOR, 1)[0]
 
 
 def match_key(kind, model, length, nets):
@@ -283,6 +286,10 @@ def match_fingers(devices, parts):
     index = defaultdict(list)
     for part in parts:
         index[match_key(part.kind, part.model, part.length, part.nets)].append(part)
+    segments = defaultdict(list)
+    for part in parts:
+        if part.kind == "resistor":
+            segments[(part.model, round(part.length, 4))].append(part)
     matched = []
     for device in devices:
         kind = kind_of(device.model, device.where)
@@ -299,6 +306,11 @@ def match_fingers(devices, parts):
         nets = tuple(net_of(node) for node in device.nodes)
         length = spice_value(device.params["l"], device.where)
         found = index.get(match_key(kind, device.model, length, nets), [])
+        if kind == "resistor" and not found:
+            # The segments of a chain keep the names Magic gives their inner
+            # nodes, so a segment is known by its model and length alone.
+            # The merge writes segments as drawn, so any one of them will do.
+            found = segments.get((device.model, round(length, 4)), [])[:1]
         if len(found) > 1:
             raise MergeError(f"{device.where}: {device.name} matches {', '.join(p.name for p in found)} alike")
         if found:
