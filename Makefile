@@ -20,7 +20,7 @@ TEST_JOBS ?= $(shell nproc)
 
 .PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout groups block extraction \
 	floorplan layout-check signoff \
-	noise-shares check-prediction check-prediction-tt step margins report crossings junction-study mc test clean
+	noise-shares check-prediction check-prediction-tt step currents margins report crossings junction-study mc test clean
 
 all: tables widthcheck lengthcheck netlist layout floorplan
 
@@ -123,7 +123,7 @@ SIM_DIR = build/signoff/r2r_opamp.sim
 SHARES = $(SIM_DIR).noise_shares/spec/noise_shares/tt
 PREDICTION = $(PYTHON) -m jurna.check --sizing build/sizing.json --tables build/tables \
 	--limits signoff/r2r_opamp.limits.toml --shares $(SHARES) --pending signoff/pending
-STEP_CORNERS = tt ss_hot ff_cold
+STEP_CORNERS = tt ss_hot ff_cold ff_hot
 
 noise-shares:
 	mkdir -p build/reports
@@ -137,12 +137,26 @@ check-prediction-tt: noise-shares
 	$(SIM) noise --corner tt --schematic > build/reports/sim_noise_tt.txt
 	$(PREDICTION) --values $(SIM_DIR).cmsweep/spec/values.csv $(SIM_DIR).noise/spec/values.csv --corners tt
 
+# The step bench runs on the merged extraction of the routed block, and no
+# peak current may pass the one that the router sized its wires for
 step:
+	mkdir -p build/reports
+	for corner in $(STEP_CORNERS); do \
+		$(SIM) step --corner $$corner > build/reports/sim_step_$$corner.txt || exit 1; \
+	done
+	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md \
+		--netlist "merged extraction of the routed block" --currents specs/r2r_opamp.currents.toml
+
+# CURRENTS, OUTSIDE CI
+# The step bench's peak currents on the schematic, which the router sizes
+# the wires of OUT and the supplies from. Run again when the sizes change.
+currents:
 	mkdir -p build/reports
 	for corner in $(STEP_CORNERS); do \
 		$(SIM) step --corner $$corner --schematic > build/reports/sim_step_$$corner.txt || exit 1; \
 	done
-	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md
+	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step_schematic.md \
+		--netlist "the schematic" --write-currents specs/r2r_opamp.currents.toml
 
 # signoff sim shows only the first figures of a run, so each corner's run log
 # takes the ngspice log of the run after the output of signoff sim

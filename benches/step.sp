@@ -4,10 +4,8 @@ vsup vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vinp inp 0 pulse(0.5 1.0 1u 1n 1n 10u 40u)
 xdut vdd 0 inp inn out r2r_opamp
-* The output current is read through vload, which the load hangs on
-vload out load 0
-rl load mid {rload}
-cl load mid {cload}
+rl out mid {rload}
+cl out mid {cload}
 
 * FEEDBACK
 vfb inn out 0
@@ -133,7 +131,8 @@ print slew_v_us settle_ns overshoot_pct
 
 * PEAK CURRENTS
 * The router sizes the supply and output wires from these
-let out_current = abs(i(vload))
+* The load's current, through its resistor and its capacitor
+let out_current = abs((v(out) - v(mid)) / @rl[resistance] + @cl[capacitance] * deriv(v(out)))
 let supply_current = abs(i(vsup))
 let out_peak_ma = vecmax(out_current) * 1e3
 let supply_peak_ma = vecmax(supply_current) * 1e3
