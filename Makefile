@@ -145,18 +145,19 @@ step:
 		$(SIM) step --corner $$corner > build/reports/sim_step_$$corner.txt || exit 1; \
 	done
 	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md \
-		--netlist "merged extraction of the routed block" --currents specs/r2r_opamp.currents.toml
+		--netlist "the merged extraction of the routed block" --currents specs/r2r_opamp.currents.toml
 
 # CURRENTS, OUTSIDE CI
-# The step bench's peak currents on the schematic, which the router sizes
-# the wires of OUT and the supplies from. Run again when the sizes change.
+# The step bench's peak currents on the merged extraction of the routed
+# block, which the router sizes the wires of OUT and the supplies from. Run
+# again when the sizes or the layout change.
 currents:
 	mkdir -p build/reports
 	for corner in $(STEP_CORNERS); do \
-		$(SIM) step --corner $$corner --schematic > build/reports/sim_step_$$corner.txt || exit 1; \
+		$(SIM) step --corner $$corner > build/reports/sim_step_$$corner.txt || exit 1; \
 	done
-	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step_schematic.md \
-		--netlist "the schematic" --write-currents specs/r2r_opamp.currents.toml
+	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md \
+		--netlist "the merged extraction of the routed block" --write-currents specs/r2r_opamp.currents.toml
 
 # signoff sim shows only the first figures of a run, so each corner's run log
 # takes the ngspice log of the run after the output of signoff sim
