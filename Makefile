@@ -20,7 +20,8 @@ TEST_JOBS ?= $(shell nproc)
 
 .PHONY: all tables tables-corners widthcheck lengthcheck netlist sizer bench-tables crosscheck layout groups block extraction \
 	floorplan layout-check signoff \
-	noise-shares check-prediction check-prediction-tt step currents margins report crossings junction-study mc test clean
+	noise-shares check-prediction check-prediction-tt step currents margins report magic-compare crossings junction-study mc test \
+	clean
 
 all: tables widthcheck lengthcheck netlist layout floorplan
 
@@ -174,6 +175,16 @@ margins:
 		--limits signoff/r2r_opamp.limits.toml --pending signoff/pending --out build/reports/margins.md
 
 report: check-prediction step margins
+
+# MERGED AGAINST MAGIC'S OWN EXTRACTION, OUTSIDE CI
+# cmsweep at tt on the merged extraction and on Magic's RC netlist of the
+# same block, which takes hours on one core. The configuration is the
+# project's with extracted naming Magic's netlist.
+magic-compare:
+	mkdir -p build/reports
+	sed 's|^extracted = .*|extracted = "build/extracted/r2r_opamp.spice"|' signoff/r2r_opamp.toml > build/magic_compare.toml
+	$(SIM) cmsweep --corner tt --out build/signoff/compare.merged > build/reports/compare_merged_tt.txt
+	signoff sim build/magic_compare.toml cmsweep --corner tt --out build/signoff/compare.magic > build/reports/compare_magic_tt.txt
 
 # JUNCTION AREAS, OUTSIDE CI
 # cmsweep at every corner on the netlist with and without its AD, AS, PD

@@ -113,11 +113,11 @@ The plan's layout review found five faults of the whole-block layout, its extrac
    * - P1
      - No guard for the phase margin against the capacitance that extraction adds
      - ``tests/test_pm_gate.py::test_the_simulated_margin_not_the_model_gates_the_netlist``, ``test_60_deg_passes_and_59_99_fails``, ``test_the_lower_corner_decides_in_either_order``, ``test_a_design_still_missing_after_the_last_round_writes_nothing`` and ``test_the_real_gate_at_ff_hot``. ``tests/test_group.py::test_junction_areas_by_hand`` and ``test_ngspice_sees_the_junction_capacitance`` for the netlist's AD, AS, PD and PS. ``make junction-study`` (cmsweep at nine corners with and without the areas). ``tests/test_floorplan.py::test_half_perimeter_of_two_groups_by_hand`` and ``test_met2_capacitance_by_hand`` for the wiring estimate, which the sizer takes on its loop model's nodes before it sizes again
-     - in the CI run of commit 6a9f48e the gate of ``make netlist`` read 58.31 deg at ff_hot and 58.88 deg at ff_cold on the schematic with junction areas and 3 Miller cells a path, against 65.11 and 64.03 deg from the loop model, added a fourth cell and then read 66.98 and 67.29 deg (``doc/sizer.md``). With 4 cells the junction areas lower the margin by 0.28 to 0.68 deg and raise GBW by 0.01 to 0.02 MHz, and leave the gain as it was (``doc/layout.md``). The wiring estimate of the floorplan lowers the model's margin by 0.5 to 0.9 deg and leaves its GBW within 0.2% (``build/reports/sizing.md`` in the CI run of commit 4b88422). The gate now also reads the output at 0.2 V and 1.3 V (R1 below). The margin on the extracted block is not measured yet, because the block is not laid out
+     - in the CI run of commit 6a9f48e the gate of ``make netlist`` read 58.31 deg at ff_hot and 58.88 deg at ff_cold on the schematic with junction areas and 3 Miller cells a path, against 65.11 and 64.03 deg from the loop model, added a fourth cell and then read 66.98 and 67.29 deg (``doc/sizer.md``). With 4 cells the junction areas lower the margin by 0.28 to 0.68 deg and raise GBW by 0.01 to 0.02 MHz, and leave the gain as it was (``doc/layout.md``). The wiring estimate of the floorplan lowers the model's margin by 0.5 to 0.9 deg and leaves its GBW within 0.2% (``build/reports/sizing.md`` in the CI run of commit 4b88422). The gate now also reads the output at 0.2 V and 1.3 V (R1 below). On the merged extraction of the routed block (``signoff run`` at commit 17fca11) the margin reads 59.51 deg at its lowest (ff_cold), and 52.81 deg at ff_hot with the output held at 1.3 V, which misses the project's row pm_output and stays listed. Capacitors of the extracted values on the output gates xp and yn alone take the schematic's 60.68 deg there to 55.83 deg (``doc/layout.md``)
    * - P2
      - A segmented resistor simulates above the schematic's one resistor
      - ``tests/test_resistor.py::test_the_segments_simulate_their_heads_above_one_resistor`` (13 segments against one instance of their length in one ngspice run, against the model card), ``test_the_segments_give_the_target_resistance_at_tt`` and ``test_the_netlist_writes_the_segments``. signoff's LVS of the cell r1
-     - the netlist writes R1 as the 13 segments of 18.825 um that are drawn, and the sizer solves the bias with 13 heads. The segments read 3,334.7 Ohm above one instance, 12 x (221.0 + 56.9) Ohm from the model card. R1 at tt is 59,974 Ohm and the core current 1.000 uA predicted and 0.991 uA on the schematic, as before the split. Without the heads in the sizing, the drawn segments would have read 63.3 kOhm and run the core at 0.93 uA (``doc/sizer.md``). The core current of the extracted block is not measured yet, because the block is not routed
+     - the netlist writes R1 as the 13 segments of 18.825 um that are drawn, and the sizer solves the bias with 13 heads. The segments read 3,334.7 Ohm above one instance, 12 x (221.0 + 56.9) Ohm from the model card. R1 at tt is 59,974 Ohm and the core current 1.000 uA predicted and 0.991 uA on the schematic, as before the split. Without the heads in the sizing, the drawn segments would have read 63.3 kOhm and run the core at 0.93 uA (``doc/sizer.md``). An extracted netlist lets no inner current be probed, and the extracted block's iq reads 189.75 uA at ff_hot against 192.2 uA on the schematic (``signoff run`` at commit 17fca11)
    * - P3
      - Two matched groups cannot meet the 5 nm centroid check
      - ``tests/test_sizer.py::test_an_odd_count_in_a_one_to_one_match_is_refused`` and ``test_every_one_to_one_match_is_sized_even``. ``tests/test_group.py::test_every_pattern_shares_its_centroids``, ``test_centroid_of_one_row_by_hand`` and ``test_odd_counts_of_a_match_are_refused``. ``make layout-check`` on every drawn group
@@ -125,7 +125,7 @@ The plan's layout review found five faults of the whole-block layout, its extrac
    * - P4
      - Routing beside the MIM arrays fails DRC
      - ``tests/test_mim.py::test_a_clearance_one_step_inside_the_kit_is_refused``, ``test_the_kit_clearance_is_accepted``, ``test_every_unit_shares_one_plate_on_out`` and ``test_no_via3_lies_near_another_capm``. signoff's DRC of the cell miller in both decks
-     - the miller cell passes DRC in the KLayout deck and Magic's full rules. All ten units sit on one met3 plate on OUT, via3 keeps 0.14 um inside each capm, and the cell's boundary lies 1.2 um outside the plate, which the router will take as its met3 obstacle. A clearance of 1.195 um is refused with capm.2b named. The router and the DRC of the whole block are not built yet
+     - the miller cell passes DRC in the KLayout deck and Magic's full rules. All ten units sit on one met3 plate on OUT, via3 keeps 0.14 um inside each capm, and the cell's boundary lies 1.2 um outside the plate, which the router takes as its met3 keepout, and the router keeps met4 off each unit. A clearance of 1.195 um is refused with capm.2b named. ``tests/test_router.py`` refuses a met3 wire 1.19 um from a plate and accepts one at 1.2 um, and the routed block passes DRC in both decks (``signoff run`` at commit 17fca11)
    * - P5
      - Sign-off on the extracted block overruns its budget
      - not built yet: the first extracted block, timed corner by corner on 2 cores
@@ -196,3 +196,32 @@ The build of commit 7464fc4 was probed as a new user would, and with random and 
      - Five notes no longer held
      - the groups that ``make layout`` drew and the placement that ``make floorplan`` wrote at commit 7464fc4, read against the layout and sizer notes, the floorplan's and the sizer's comments and the README
      - mended: the bias group holds 24 devices, sum_bottom stands level with the tail and sum_top mostly beside pair_p, MP3 and MP4 have 158 fingers each, MNO is low-threshold, and the README lists ``make floorplan`` in its targets and in ``make test``
+
+Review of the router plan
+-------------------------
+
+Before the router was built, its plan was read by one reviewer with the built groups and the floorplan of commit 7464fc4. The reviewer found four faults (Q). Each has its test or run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Finding
+     - Test or run
+     - Result
+   * - Q1
+     - The groups' access points are covered by their own met2 buses
+     - ``tests/test_access.py::test_every_port_of_a_built_group_reaches_the_outline``, ``test_every_net_of_a_stacked_group_is_reached_from_the_top``, ``test_met2_over_a_corridor_fails_the_layout_check`` and ``test_met2_one_spacing_from_a_corridor`` (140 nm passes, 135 nm fails). ``make layout-check`` on every group. signoff's DRC and LVS of the routed block
+     - every net of the ten transistor groups has a clear met2 corridor through the top edge of its group, and r1's nets through its side edges. A met2 box over INP's corridor fails the layout check with the box named, and one 140 nm from the corridor passes while one at 135 nm fails. At commit 2928e2e the router reaches every group only through these corridors, and the block passes DRC in both decks and LVS (``doc/layout.md``)
+   * - Q2
+     - The pins lie on the supply rails
+     - ``tests/test_block.py::test_a_signal_pin_placed_on_a_rail_is_refused``, ``test_a_pin_just_inside_the_rail_spacing_is_refused``, ``test_the_placed_pins_keep_off_the_rails`` and ``test_the_block_has_its_five_pins_in_the_top_cell``. signoff's LVS of the routed block
+     - INP, INN and OUT stand in gaps of both rings, bridged on met3 under them, and VDD reaches the edge through a gap in the VSS ring. A signal pin on the VSS rail, or 0.295 um from a rail piece, stops the layout before the block is written, and one 0.3 um away passes. The block's LVS matches its five ports at commit 2928e2e. signoff's lef check waits for the LEF writer
+   * - Q3
+     - A fault's copy would simulate a stale extraction
+     - ``tests/test_fault_copy.py::test_the_tail_patch_gives_mpt_16_fingers_in_the_merged_extraction``, ``tests/test_merge.py``, and the faults tail_quarter and startup_removed in ``signoff run``
+     - ``make layout`` routes, extracts and merges the block, so a copy with the tail patch gives MPT at 16 fingers in its schematic and its merged extraction. The merge keeps each net's resistance between its groups exactly by star-mesh elimination, and all of Magic's capacitance. startup_removed now drops MS1 from sizing.json as well, so the copy's block has no MS1 either and its LVS matches; its startup row then reads 100 us at tt. Both faults are caught in ``.ci/run`` (``doc/layout.md``, Timing)
+   * - Q4
+     - The prediction check has about 4% of GBW left for extraction
+     - ``tests/test_mim.py`` (the met4 strip over each unit), signoff's extraction of the cell miller before and after, and the prediction check on the extracted block at nine corners (``make check-prediction`` after ``signoff run``)
+     - the met4 over each unit is a 1 um strip, and the coupling from OUT to each of tn2 and bn2 fell from 152.1 to 23.5 fF (``doc/miller.md``). On the extracted block at commit 17fca11 the worst GBW error of the prediction is +10.3% at ss_cold, inside the 15% bar, and the extracted GBW is 2.221 MHz at ss_cold. The sizer's loop model does not carry the routed wiring beyond the floorplan's estimate

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "doc/design_review.rst"
 FINDINGS = [f"{kind}{number}" for kind in "OLB" for number in range(1, 6)]
 LAYOUT_FINDINGS = [f"P{number}" for number in range(1, 6)]
+ROUTER_FINDINGS = [f"Q{number}" for number in range(1, 5)]
 
 
 def tables():
@@ -27,7 +28,7 @@ def rows():
     return tables()[0]
 
 
-@pytest.mark.parametrize("position, findings", [(0, FINDINGS), (2, LAYOUT_FINDINGS)])
+@pytest.mark.parametrize("position, findings", [(0, FINDINGS), (2, LAYOUT_FINDINGS), (5, ROUTER_FINDINGS)])
 def test_every_finding_has_a_test_or_run(position, findings):
     table = {row[0]: row for row in tables()[position][1:]}
     assert sorted(table) == sorted(findings)

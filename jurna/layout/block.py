@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import layers as ly
-from .floorplan import (MARGIN, RAIL_SPACE, RAIL_W, STEP, TRACK, FloorplanError, arrange, check_inside, check_ratio,
+from .floorplan import (MARGIN, RAIL_SPACE, RAIL_W, STEP, TRACK, arrange, check_inside, check_ratio,
                         group_nets, groups_area, half_perimeters, met2_per_um, outline)
 from .group import write_gds
 
@@ -25,8 +25,11 @@ BRIDGE_VIAS = 3           # via3 a side where met3 joins two rail pieces
 VIA3 = 200
 VIA3_SPACE = 200
 VIA3_MET3 = 90            # via3.5, met3 enclosure on one side pair
-VIA3_MET4 = 65            # m4.3
-TERMINAL_CLEAR = 460      # a group's outline to the router node of a corridor, past the wide-metal spacing of the outline
+STRAP_PITCH = 40 * STEP
+# A group's outline to the router node of a corridor, past the wide-metal
+# spacing that the router keeps from an outline
+TERMINAL_CLEAR = 460
+MET2_SPACE = 140          # m2.2
 MET4_SPACE = 300          # m4.2
 
 # ROUTING ORDER
@@ -53,7 +56,6 @@ class BlockError(ValueError):
 class Pin:
     net: str
     box: kdb.Box              # met4, on the block's edge
-    node: tuple = None        # router node inside the rails (layer, ix, iy)
 
 
 @dataclass
@@ -121,7 +123,7 @@ def load_group(layout, path, name, mapping=None):
 
 # SUPPLY RAILS AND PINS
 
-def rail_boxes(block, inset, gaps, horizontal_gaps=()):
+def rail_boxes(block, inset, gaps):
     """A met4 ring RAIL_W wide, inset from the outline, with a gap around
     each x of gaps on its top side. Returns the ring's pieces and the
     gaps as boxes."""
@@ -152,7 +154,7 @@ def via3_row(canvas, box, count=BRIDGE_VIAS):
         canvas.box(ly.VIA3, x + k * pitch, y, x + k * pitch + VIA3, y + VIA3)
 
 
-def bridge(canvas, cut, net):
+def bridge(canvas, cut):
     """met3 under a gap of a rail, joined to the rail pieces on both sides
     by via3."""
     reach = BRIDGE_VIAS * (VIA3 + VIA3_SPACE) + VIA3_MET3
@@ -177,7 +179,7 @@ def supplies(canvas, block, placed, pins):
             canvas.box(ly.MET4, box.left, box.bottom, box.right, box.top)
             shapes[net]["met4"].append(box)
         for cut in cuts:
-            shapes[net]["met3"].append(bridge(canvas, cut, net))
+            shapes[net]["met3"].append(bridge(canvas, cut))
 
     # STRAPS
     inner = block.enlarged(-(2 * RAIL_W + RAIL_SPACE), -(2 * RAIL_W + RAIL_SPACE))
@@ -241,9 +243,6 @@ def strap_places(block, placed):
             continue
         found.append(("VSS" if k % 2 == 0 else "VDD", x))
     return found
-
-
-STRAP_PITCH = 40 * STEP
 
 
 def on_step(value):
@@ -358,9 +357,6 @@ def group_terminals(grid, name, cell, trans, nets):
         else:
             raise BlockError(f"group {name}: every access point of {net} crosses another net's corridor")
     return chosen
-
-
-MET2_SPACE = 140
 
 
 def label_pins(cell, specs):

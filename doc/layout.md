@@ -1,4 +1,4 @@
-# Layout generators: transistor groups
+# Layout: groups, floorplan and the routed block
 
 Every transistor of `r2r_opamp` is drawn by one row generator in `jurna/layout/`, in ten groups, from the sizes in `build/sizing.json`. Each group is a cell of `signoff/r2r_opamp.toml` with its own schematic, written by the generator from the same sizes, so DRC in both decks, LVS and extraction judge every group alone before the block uses it. The project's layout check (`make layout-check`) then reads the GDS of every group and compares the gate-area centroids and the gate areas of every match.
 
@@ -51,26 +51,26 @@ Every row is centred on the block's axis, so both halves of a row pair lie at mi
 - each device's gate area is the first device's area in the match's ratio, to less than the area of the match's smallest finger,
 - every finger in a row that holds a device of the match has the gate net of one of the match's devices. A finger whose gate contact is missing extracts on a gate net of its own and fails with its place.
 
-Every row must also end in a dummy on each side, and every group must sit in one closed tap ring with li1 and met1 over it. The pass line of each group names what was compared. Removing the 12 gate contacts of INP in the middle row of the sized pair_n leaves both centroids in place, because that row is a palindrome, and the check now fails it on the gate areas (INP 80 um2 against INN 128 um2) and on the 12 fingers (`tests/test_layout_check.py::test_the_sized_pair_without_12_gate_contacts_fails`).
+Every row must also end in a dummy on each side, and every group must sit in one closed tap ring with li1 and met1 over it. Every net of a group must have a clear met2 corridor from a side-wire end to its outline (Access points below). The check reads the routed block too, flattened, with the matches named by the block's nets, so centroids, gate areas, dummies and rings are judged where the groups stand in the block. The corridors are judged on the groups alone, because in the block they carry the routing. The pass line of each group names what was compared. Removing the 12 gate contacts of INP in the middle row of the sized pair_n leaves both centroids in place, because that row is a palindrome, and the check now fails it on the gate areas (INP 80 um2 against INN 128 um2) and on the 12 fingers (`tests/test_layout_check.py::test_the_sized_pair_without_12_gate_contacts_fails`).
 
 ## The groups
 
-Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.area_um2`) in the CI run of commit f474693. The sizes of this table follow from the sizing, so a later sizing changes them.
+Sizes and areas are those of `make layout` and `signoff run` (its figures `CELL.area_um2`) at commit 2928e2e, with the side wires and rings one track further out than before (Access points below). The sizes of this table follow from the sizing, so a later sizing changes them.
 
 | Group | Devices (fingers, L) | Rows | Size (um) | Area (um2) |
 |---|---|---|---|---|
-| pair_n | MN1, MN2 (32 each, 2 um) | 3 | 67.43 x 21.15 | 1426 |
-| pair_p | MP1, MP2 (80 each, 2 um) | 5 | 86.10 x 33.71 | 2902 |
-| tail | MPT (64, 2 um) on VDD, MPS (80, 2 um) in its own well on sp | 3 and 4 | 60.62 x 41.99 | 2545 |
-| switch_mirror | MNM1, MNM2 (16 each, 2 um) | 2 | 45.93 x 12.19 | 560 |
-| sum_top | MP3, MP4 (pfet_01v8, 158 each, 1 um), MP5, MP6 (112 each, 2 um) | 3 and 4 | 157.71 x 46.16 | 7280 |
-| sum_bottom | MN3, MN4 (42 each, 4 um), MN5, MN6 (20 each, 2 um) | 3 and 4 | 136.71 x 46.05 | 6295 |
-| class_ab | MNAB (nfet_03v3_nvt, 5, 0.8 um), MPAB in its own well on xp (17, 0.35 um) | 1 and 1 | 21.43 x 15.72 | 337 |
-| output | MPO (16, 1 um), MNO (8, 0.5 um) | 2 and 1 | 18.14 x 19.64 | 356 |
-| bias | the bias core, start-up, class-AB stacks, feeders and diodes (24 devices), MPD2 in its own well on nd1 | 10, 11 and 1 | 48.64 x 140.96 | 6856 |
-| decap | MCVBNC, MCVBPC (60 each), MCVBABP, MCVBABN (40 each), all 8 um | 12 | 188.09 x 58.80 | 11060 |
+| pair_n | MN1, MN2 (32 each, 2 um) | 3 | 68.21 x 21.61 | 1474 |
+| pair_p | MP1, MP2 (80 each, 2 um) | 5 | 86.72 x 34.17 | 2963 |
+| tail | MPT (64, 2 um) on VDD, MPS (80, 2 um) in its own well on sp | 3 and 4 | 61.92 x 44.15 | 2734 |
+| switch_mirror | MNM1, MNM2 (16 each, 2 um) | 2 | 46.13 x 12.65 | 584 |
+| sum_top | MP3, MP4 (pfet_01v8, 158 each, 1 um), MP5, MP6 (112 each, 2 um) | 3 and 4 | 158.48 x 46.62 | 7388 |
+| sum_bottom | MN3, MN4 (42 each, 4 um), MN5, MN6 (20 each, 2 um) | 3 and 4 | 137.21 x 46.51 | 6382 |
+| class_ab | MNAB (nfet_03v3_nvt, 5, 0.8 um), MPAB in its own well on xp (17, 0.35 um) | 1 and 1 | 22.36 x 17.41 | 389 |
+| output | MPO (16, 1 um), MNO (8, 0.5 um) | 2 and 1 | 19.60 x 21.80 | 427 |
+| bias | the bias core, start-up, class-AB stacks, feeders and diodes (24 devices), MPD2 in its own well on nd1 | 10, 11 and 1 | 50.42 x 143.74 | 7247 |
+| decap | MCVBNC, MCVBPC (60 each), MCVBABP, MCVBABN (40 each), all 8 um | 12 | 188.73 x 59.26 | 11184 |
 
-The ten groups hold 39,618 um2 together, against the 40,000 um2 of the stretch row area for the whole block, and with the resistor cell r1 and the Miller array 44,991 um2. The routing channels are not counted here (the floorplan below).
+The ten groups hold 40,772 um2 together, against the 40,000 um2 of the stretch row area for the whole block, and with the resistor cell r1 and the Miller array 46,145 um2. The routing channels are not counted here (the floorplan below).
 
 The patterns, one letter a finger from the top row down (D is a dummy, | a break):
 
@@ -101,19 +101,130 @@ The cell holds no transistor, so the layout check leaves it out (`CHECKED` in th
 
 ## Floorplan
 
-`make floorplan` places every group on the router's track grid of 0.46 um and writes `build/gds/r2r_opamp_placed.gds`, which is not a sign-off cell, with the placement report `build/reports/placement.md` and a picture. The arrangement is written in `jurna/layout/floorplan.py`:
+`jurna/layout/floorplan.py` places the groups from a fixed arrangement. The bias group stands in a column on the left. The signal path runs in rows on its right, from the top:
 
-- four columns from left to right, each stacked from the top: bias and r1; the tail, pair_p, pair_n and switch_mirror; sum_bottom and sum_top; class_ab and the output towards OUT. In the placement of `make floorplan` at commit 7464fc4, sum_bottom stands level with the tail and sum_top mostly beside pair_p, so the plan's order (sum_top beside pair_n, whose drains it takes) is not kept,
-- a band along the bottom with decap and the Miller array, which ends under the output column so that the array lies near OUT,
-- a channel between two groups as wide as a track for every net that joins them, and four more,
-- two met4 rails around the block, VSS outside and VDD inside, 4.6 um wide,
-- the pins on met4 at the edge: VDD at the top, VSS at the bottom, INP and INN on the left at the height of pair_p, OUT on the right at the height of the output.
+- sum_top, with class_ab stacked over the output stage at its right end, towards OUT,
+- pair_n centred over pair_p, so that pair_n's drains face sum_top and pair_p's face sum_bottom, and the inputs of both pairs lie mirrored about one axis, then the tail, and switch_mirror stacked over r1,
+- sum_bottom, kept to the right.
 
-A group that overlaps another or leaves the outline stops the floorplan with both names (`tests/test_floorplan.py`).
+The decap band runs under both, and the Miller array sits over the decap rows at the band's left end, under the bias column. The array's wiring is met3 and met4 and the decap rows use met2 and below. This is the only overlap that the floorplan allows, and any other stops it with both names.
+
+Groups lie 2.76 um apart (six tracks), and each is moved by a whole number of met3 tracks (0.92 um), so that every access point stays on the router's grid. The outline is the groups' box plus a track, the VDD rail, a track and the VSS rail on every side. `make floorplan` writes `build/reports/placement.md`, and the floorplan stops when the outline exceeds 1.5 times the groups' area.
+
+| Floorplan | Outline (um) | Area (um2) | Groups (um2) | Ratio |
+|---|---|---|---|---|
+| commit 7464fc4 (columns) | 351.38 x 270.21 | 94,948 | 44,991 | 2.110 |
+| this arrangement, `make layout` at commit 2928e2e | 270.48 x 236.44 | 63,952 | 46,145 | 1.386 |
+
+The groups grew by about 1 um in each direction when their side wires and rings moved out by one track (see Access points below).
 
 The floorplan also gives the sizer its wiring estimate. Each net that joins two or more groups is taken as a met2 wire as long as the half-perimeter of the centres of those groups, at the capacitance that Magic's default extraction style gives a 0.3 um met2 wire over the substrate (17.5 aF/um2 and 37.76 aF/um of fringe on each edge, 80.77 aF/um). The sizer builds the groups in memory, places them, and sizes again once with the estimate on its loop model's nodes (`doc/sizer.md`).
 
-![r2r_opamp placed](layout/r2r_opamp_placed.png)
+## Access points
+
+A net enters a group only at an access point: a via1 on the end of one of its side wires, from which a met2 corridor 0.3 um wide runs straight to the group's outline, at least 0.14 um from every other met2 shape of the group. The corridor crosses the tap ring, which is li1 and met1. So that every net has such a corridor (finding Q1):
+
+- side wires lie on the router's 0.46 um tracks and run one track past the outermost met2 bus of their block, and the ring moves out by that track,
+- every net of a lower block of a stacked group leaves on a met1 trunk right of the blocks, which runs up to the landing height of the top block.
+
+`jurna/layout/access.py` finds the access points from the GDS alone, by the met1 pins and their labels, and the layout check fails a group with a net that has none, naming what blocks it. Every net of the ten transistor groups has a corridor through the top edge, and r1's nets reach its left and right edges (`tests/test_access.py`). The Miller array offers its nets as met3 (OUT) and met4 (tn2, bn2, xp, yn) pins at its outline on even tracks (`doc/miller.md`).
+
+## Router
+
+`jurna/layout/router.py` is a maze router. It runs A* over a grid of met1 to met4 with a pitch of 0.46 um, with met1 and met3 horizontal and met2 and met4 vertical. A step along a layer's direction costs 1, a step against it 4 and a via 8. met3 and met4 are 0.3 um wide with 0.3 um spacing, so they use every second track. Every rule comes from the kit's KLayout deck, with its name beside it in the code: the width, spacing, wide spacing and area of each metal, and the size, spacing and enclosures of via1, via2 and via3. A via's pads are drawn long along their layer's direction, and a lone via stack gets met3 and met4 pads that meet the minimum area. A node is refused for a net when its wire or pad would come closer than the spacing to another net's metal, measured on the real shapes in nm.
+
+- The groups' outlines block met1 and met2, so a net reaches a group only at the router node at the end of a corridor, one track outside the outline.
+- met3 is blocked within 1.2 um of each MIM bottom plate and met4 over each MIM unit (`keepouts` in `jurna/layout/mim.py`).
+- Nets are routed one at a time in a fixed order: INP and INN, the summing and cascode nodes, the output gates and OUT, the biases, the rest, and then the supplies. A tie goes by name, so the order does not depend on the order in which the nets are given.
+- A net with no free path searches again through other nets' metal at a high cost, rips up the nets that it crossed, and puts them back in the queue. The rounds are counted (20 in `jurna/layout/block.py`), and a net still unrouted stops the layout with its name and the nets in its way.
+
+The tests route small cases known by hand: a straight net, a detour around one obstacle, a net between two layers with its via count, a net with no path, met3 on tracks 0.46 and 0.92 um apart, a wire 1.19 and 1.2 um from a MIM plate, a case that needs one rip-up round more than its limit, and two nets of unequal criticality given in both orders (`tests/test_router.py`).
+
+## Wire widths
+
+The router sizes the wires of OUT and the supplies from their peak currents in the step bench, `out_peak_ma` and `supply_peak_ma`. `make currents` (outside CI) runs the step bench at tt, ss_hot, ff_cold and ff_hot on the merged extraction and writes them to `specs/r2r_opamp.currents.toml`, and `make report` runs the bench again and fails if a peak has grown past that file. A width is the peak current over the average DC current density at Tj = 90 C that the kit's technology LEF gives (`DCCURRENTDENSITY`, 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and met4), and never less than the router's 0.3 um wire.
+
+| Net | Peak current (mA) | Width needed on met1 and met2 (um) | Width drawn (um) |
+|---|---|---|---|
+| OUT | 0.205 (ff_hot) | 0.073 | 0.3 |
+| VDD, VSS | 0.558 (ff_hot) | 0.199 | 0.3, and 1.84 in the rails and straps |
+
+Inside the groups, OUT leaves the output group on 0.3 um of met2 and its met1 is at most 0.41 um wide, which carries 0.84 mA and 1.15 mA.
+
+## Supplies and pins
+
+VSS is a met4 ring on the outline and VDD a met4 ring inside it, each 1.84 um wide. Vertical met4 straps cross the block from the bottom rail to the top one: a VSS strap on the pairs' axis and VDD and VSS straps alternating every 36.8 um outwards, none over the Miller array. A VSS strap passes under the VDD ring on met3. The router joins every VDD and VSS access point (the rings' side wires and the other supply wires of the groups) to these rails and straps, with via stacks. The rings of the wells on sp, xp and nd1 stay on their own nets.
+
+The pins are met4 shapes, 0.92 um wide, on the top and bottom edges, with pin-purpose layers and labels in the top cell:
+
+| Pin | Edge | Place |
+|---|---|---|
+| INN, INP | top | mirrored about the pairs' axis |
+| OUT | top | over the output stage |
+| VDD | top | a tab from the VDD ring through a gap in the VSS ring |
+| VSS | bottom | on the VSS ring |
+
+A signal pin stands in a gap of both rings, 0.92 um from the rail pieces on both sides, and each gap is bridged on met3 under the pin with three via3 on each side (finding Q2). A signal pin within 0.3 um of a rail stops the layout before the block is written (`tests/test_block.py::test_a_signal_pin_placed_on_a_rail_is_refused`).
+
+## The routed block
+
+`make layout` draws the groups, then routes the block and writes `build/gds/r2r_opamp.gds` with the groups as subcells (`python -m jurna.layout.block`), then extracts it (`make extraction`). The pair cells carry the block's net names on their labels in the block (DP of pair_n is tn2 there). Because the routed GDS and the merged extraction are products of `make layout`, the copy of a fault that rebuilds with its patch routes and extracts its own block (finding Q3). `tests/test_fault_copy.py` builds such a copy with the tail patch and finds MPT at 16 fingers in both its schematic and its merged extraction.
+
+The routing report `build/reports/routing.md` gives each net's length on each layer, its vias, the router's estimate of its capacitance to the substrate, the floorplan's estimate that the sizer takes, and the capacitance of Magic's extraction on its nodes, which includes the groups' own wiring and the coupling to other nets. `tests/test_block.py` measures bn2's met3 in the GDS with klayout.db apart from the router's data, 200.5 um against the 198.7 um that the report gives.
+
+In `make layout` at commit 2928e2e all 23 nets routed in one pass with no rip-up, and INP and INN came out 90.62 um long each on the same layers. Selected nets:
+
+| Net | met1 (um) | met2 (um) | met3 (um) | met4 (um) | Router's estimate (fF) | Floorplan's estimate (fF) | Magic's extraction (fF) |
+|---|---|---|---|---|---|---|---|
+| INP | 9.20 | 25.30 | 5.52 | 50.60 | 7.5 | 2.5 | |
+| tn2 | 0 | 3.22 | 199.18 | 153.64 | 29.5 | 21.5 | 518.5 |
+| bn2 | 0 | 40.02 | 198.72 | 149.96 | 32.1 | 20.3 | 344.1 |
+| xp | 183.08 | 22.08 | 52.44 | 179.40 | 36.7 | 30.3 | 303.7 |
+| yn | 0 | 50.14 | 222.64 | 151.80 | 35.3 | 30.3 | 146.8 |
+| OUT | 0 | 205.62 | 232.30 | 20.24 | 38.4 | 28.4 | 414.2 |
+
+The routed wires themselves hold a tenth of what Magic finds on these nets. The rest is the wiring inside the groups (the buses of the 158 and 112 fingers on tn2 in sum_top, for example) and its coupling to other nets, which neither estimate holds.
+
+signoff's DRC of the block passes in the KLayout deck and in Magic's full rules, its LVS matches `build/netlist/r2r_opamp.spice` with the pairs' subcircuits and the sizes, and its extraction with `parasitics = "rc"` passes. The layout check judges the nine matches of the block where the groups stand in it, with every centroid offset at 0.0 nm.
+
+![r2r_opamp routed](layout/r2r_opamp.png)
+
+## Merged extraction
+
+Magic extracts one device a finger, so its RC netlist of the block holds 1,560 fingers and 133,287 wiring resistors, and a cmsweep on it takes hours. `make extraction` runs `signoff extract` with `signoff/r2r_opamp.extract.toml` (the block with `parasitics = "rc"` and without the `extracted` key), and `python -m jurna.layout.merge` derives `build/extracted/r2r_opamp.merged.spice`, which `signoff/r2r_opamp.toml` names as `extracted`:
+
+- every finger is matched to its schematic device by its model, L and nets, and so to its group,
+- on each net, the terminals of each group are joined into one node, and every other node is removed exactly by star-mesh elimination, so that the resistance between the groups and the port stays what Magic extracted, loops included,
+- the fingers of a device that land on one set of nodes become one instance with `mult` and `m`, with AD, AS, PD and PS the mean of its fingers,
+- every capacitance moves to the nearest remaining node of its net, by wiring resistance, and none is dropped.
+
+At commit 2928e2e the merge takes 1,560 fingers to 76 instances and 133,287 resistors to 100, and keeps all of the 7,371 fF. signoff's LVS accepts it as the block's extraction. The tests merge small netlists known by hand and the output group's extraction (`tests/test_merge.py`).
+
+The merge was compared once with Magic's own RC netlist, outside CI: cmsweep at tt on both. MAGIC_COMPARISON
+
+## The block after extraction
+
+`signoff run` at commit 17fca11 ran every row on the merged extraction at the nine corners. Each binding row holds:
+
+| Row | Limit | Schematic (netlist of commit 7464fc4, the same as now) | Extracted, worst corner |
+|---|---|---|---|
+| gain | at least 75 dB | 75.8 dB at ss_cold | 75.63 dB at ss_cold |
+| gbw | at least 2 MHz | 2.22 MHz at ss_cold | 2.221 MHz at ss_cold |
+| pm | at least 55 deg | 67.1 deg at ff_hot | 59.51 deg at ff_cold |
+| swing_high | at most 100 mV | 42.3 mV at sf_hot | 47.79 mV at sf_hot |
+| swing_low | at most 100 mV | 16.2 mV at ss_hot | 22.68 mV at ss_hot |
+| noise_100k | at most 45 nV/rtHz | 42.2 at ss_hot | 42.20 at ss_hot |
+| iq | at most 200 uA | 192.2 uA at ff_hot | 189.75 uA at ff_hot |
+| startup | at most 20 us | 0.55 us at ss_cold | 0.5 us at ss_cold |
+| pm_output (project's row) | at least 55 deg | 60.7 deg at ff_hot, 1.3 V | 52.81 deg at ff_hot, 1.3 V |
+
+The prediction check holds its bars against the extracted figures: the worst GBW error is +10.3% at ss_cold (bar 15%), and the worst noise errors are -1.04 dB at 1 kHz and -1.24 dB at 100 kHz, both at sf_cold (bar 2 dB).
+
+pm_output misses at one of its 18 points, ff_hot with the output held at 1.3 V. To find the cause, capacitors of the values that Magic extracts were added to the schematic on one set of nodes at a time, and cmsweep ran at ff_hot (signoff sim on a copy of commit 437ee43). The margin at 1.3 V reads 60.68 deg on the schematic, 59.42 deg with the folding nodes tn1, tn2, bn1 and bn2 loaded, 55.83 deg with the output gates xp and yn, 59.38 deg with x1, and 52.89 deg with all of these and OUT, against 52.81 deg on the extracted block. The output gates take most of it. Of their extracted 304 and 147 fF, `signoff extract` of the groups alone (sum_top, sum_bottom, class_ab, output and the Miller array, at commit 2928e2e) finds 238 and 99 fF inside the groups, most of it in sum_top and sum_bottom, so the routing adds about 66 and 48 fF. The sizer's loop model carries neither. A shorter route, with the Miller array beside the output stage, would leave most of it, so the row stays in `signoff/pending` with its figure.
+
+## Timing
+
+TIMING_TABLE
 
 ## Pictures
 
