@@ -116,7 +116,7 @@ signoff:
 # PREDICTION CHECK AND REPORT
 # The check predicts the design of sizing.json again from the tables. The
 # full check reads the figures of the last signoff run. The tt form
-# simulates the schematic first, for a planted fault's copy, which has no
+# simulates the merged extraction first, for a planted fault's copy, which has no
 # signoff run of its own. Both compare each device's share of the input
 # noise with the noise_shares bench at tt on the schematic.
 SIM = signoff sim signoff/r2r_opamp.toml
@@ -134,8 +134,8 @@ check-prediction: noise-shares
 	$(PREDICTION) --report build/signoff/r2r_opamp/report.json --out build/reports/prediction_check.md
 
 check-prediction-tt: noise-shares
-	$(SIM) cmsweep --corner tt --schematic > build/reports/sim_cmsweep_tt.txt
-	$(SIM) noise --corner tt --schematic > build/reports/sim_noise_tt.txt
+	$(SIM) cmsweep --corner tt > build/reports/sim_cmsweep_tt.txt
+	$(SIM) noise --corner tt > build/reports/sim_noise_tt.txt
 	$(PREDICTION) --values $(SIM_DIR).cmsweep/spec/values.csv $(SIM_DIR).noise/spec/values.csv --corners tt
 
 # The step bench runs on the merged extraction of the routed block, and no
@@ -178,13 +178,12 @@ report: check-prediction step margins
 
 # MERGED AGAINST MAGIC'S OWN EXTRACTION, OUTSIDE CI
 # cmsweep at tt on the merged extraction and on Magic's RC netlist of the
-# same block, which takes hours on one core. The configuration is the
-# project's with extracted naming Magic's netlist.
+# same block, the common mode in 0.75 V steps, about five minutes on one core
 magic-compare:
 	mkdir -p build/reports
-	sed 's|^extracted = .*|extracted = "build/extracted/r2r_opamp.spice"|' signoff/r2r_opamp.toml > build/magic_compare.toml
 	$(SIM) cmsweep --corner tt --out build/signoff/compare.merged > build/reports/compare_merged_tt.txt
-	signoff sim build/magic_compare.toml cmsweep --corner tt --out build/signoff/compare.magic > build/reports/compare_magic_tt.txt
+	$(PYTHON) -m jurna.check.compare --run build/signoff/compare.merged/spec/cmsweep/tt \
+		--magic build/extracted/r2r_opamp.spice --out build/reports/compare
 
 # JUNCTION AREAS, OUTSIDE CI
 # cmsweep at every corner on the netlist with and without its AD, AS, PD

@@ -46,9 +46,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 | `make sizer` | the sizer again from the built tables, without remaking them (used by the planted faults) |
 | `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`), the step bench through `signoff sim` on the merged extraction at tt, ss_hot, ff_cold and ff_hot (`build/reports/step.md`), which fails when a peak current passes the one that the router sized its wires for, and `make margins` |
 | `make currents` | the step bench on the merged extraction at the same corners, writing the peak currents that the router sizes the wires of OUT and the supplies from (`specs/r2r_opamp.currents.toml`, not run by `make test`) |
-| `make magic-compare` | cmsweep at tt on Magic's own RC netlist of the block and on the merged extraction, to compare the merge once (hours on one core, not run by `make test`) |
+| `make magic-compare` | cmsweep at tt on Magic's own RC netlist of the block and on the merged extraction, the common mode in 0.75 V steps, into `build/reports/compare/compare.md` (about five minutes on one core, not run by `make test`) |
 | `make margins` | the margins bench through `signoff sim` at the nine corners, then the saturation margin check, which fails when a device in the signal path keeps less than 50 mV (`build/reports/margins.md`) |
-| `make check-prediction-tt` | the noise_shares, cmsweep and noise benches through `signoff sim` at tt, then the prediction check on them alone (used by the planted faults of the prediction) |
+| `make check-prediction-tt` | the noise_shares bench on the schematic and the cmsweep and noise benches on the merged extraction through `signoff sim` at tt, then the prediction check on them alone (used by the planted faults of the prediction) |
 | `make junction-study` | cmsweep at every corner on the netlist with and without its junction areas (AD, AS, PD, PS), into `build/reports/junction_study.md` (not run by `make test`) |
 | `make mc` | the offset bench over 300 mismatch samples at tt and the cmsweep bench at 5 mV steps at every corner, into `build/reports/mc/` (not run by `make test`) |
 | `make crossings` | every bench of a binding row at the corners of `signoff/crossings.toml`, with the passives against the transistors, into `build/reports/crossings/` (not run by `make test`) |

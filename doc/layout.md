@@ -200,7 +200,16 @@ Magic extracts one device a finger, so its RC netlist of the block holds 1,560 f
 
 At commit 2928e2e the merge takes 1,560 fingers to 76 instances and 133,287 resistors to 100, and keeps all of the 7,371 fF. signoff's LVS accepts it as the block's extraction. The tests merge small netlists known by hand and the output group's extraction (`tests/test_merge.py`).
 
-The merge was compared once with Magic's own RC netlist, outside CI: cmsweep at tt on both. MAGIC_COMPARISON
+The merge was compared once with Magic's own RC netlist, outside CI. The full cmsweep on Magic's netlist did not finish its first operating point within signoff's 30 minutes with ngspice's default solver, so `make magic-compare` runs signoff's cmsweep deck at tt with the common mode in 0.75 V steps (0, 0.75 and 1.5 V) and ngspice's KLU solver on both netlists (`python -m jurna.check.compare`). At commit 2928e2e it took 4 min 42 s on one core for Magic's netlist and under a second for the merged one:
+
+| Figure | Merged | Magic | Difference |
+|---|---|---|---|
+| GBW at 0.75 V (MHz) | 3.3045 | 3.3062 | -0.05% |
+| Phase margin at 0.75 V (deg) | 64.675 | 64.608 | +0.10% |
+| Lowest GBW (MHz) | 3.0590 | 3.0596 | -0.02% |
+| Lowest phase margin (deg) | 63.867 | 63.818 | +0.08% |
+
+Every figure agrees within 1%. The merged netlist's own cmsweep in `signoff sim` (61 common modes) gave the same 3.3042 MHz and 64.677 deg at 0.75 V.
 
 ## The block after extraction
 
