@@ -128,8 +128,8 @@ The plan's layout review found five faults of the whole-block layout, its extrac
      - the miller cell passes DRC in the KLayout deck and Magic's full rules. All ten units sit on one met3 plate on OUT, via3 keeps 0.14 um inside each capm, and the cell's boundary lies 1.2 um outside the plate, which the router takes as its met3 keepout, and the router keeps met4 off each unit. A clearance of 1.195 um is refused with capm.2b named. ``tests/test_router.py`` refuses a met3 wire 1.19 um from a plate and accepts one at 1.2 um, and the routed block passes DRC in both decks (``signoff run`` at commit 17fca11)
    * - P5
      - Sign-off on the extracted block overruns its budget
-     - not built yet: the first extracted block, timed corner by corner on 2 cores
-     - open. CI prints the time of every step on the schematic
+     - ``.ci/run`` on a clean clone of commit aa6db7a on 2 cores, with the step times that it prints, signoff's report and the run files' times of every corner and fault (``doc/layout.md``, Timing)
+     - the whole run took 1,362 s of the 60 minutes. Routing took 4 s, Magic's RC extraction of the block 24 s and the merge 6 s. In ``signoff run`` (692 s) the rows on the merged extraction took 297.5 s, each corner's benches 52 to 72 s of ngspice time, and the six faults 393.2 s, of which tail_quarter, which rebuilds and extracts its own block, took 220 s
 
 Repairs after the layout review
 -------------------------------

@@ -138,7 +138,7 @@ A net enters a group only at an access point: a via1 on the end of one of its si
 - Nets are routed one at a time in a fixed order: INP and INN, the summing and cascode nodes, the output gates and OUT, the biases, the rest, and then the supplies. A tie goes by name, so the order does not depend on the order in which the nets are given.
 - A net with no free path searches again through other nets' metal at a high cost, rips up the nets that it crossed, and puts them back in the queue. The rounds are counted (20 in `jurna/layout/block.py`), and a net still unrouted stops the layout with its name and the nets in its way.
 
-The tests route small cases known by hand: a straight net, a detour around one obstacle, a net between two layers with its via count, a net with no path, met3 on tracks 0.46 and 0.92 um apart, a wire 1.19 and 1.2 um from a MIM plate, a case that needs one rip-up round more than its limit, and two nets of unequal criticality given in both orders (`tests/test_router.py`).
+The tests route small cases whose answers they work out beforehand: a straight net, a detour around one obstacle, a net between two layers with its via count, a net with no path, met3 on tracks 0.46 and 0.92 um apart, a wire 1.19 and 1.2 um from a MIM plate, a case that needs one rip-up round more than its limit, and two nets of unequal criticality given in both orders (`tests/test_router.py`).
 
 ## Wire widths
 
@@ -198,7 +198,7 @@ Magic extracts one device a finger, so its RC netlist of the block holds 1,560 f
 - the fingers of a device that land on one set of nodes become one instance with `mult` and `m`, with AD, AS, PD and PS the mean of its fingers,
 - every capacitance moves to the nearest remaining node of its net, by wiring resistance, and none is dropped.
 
-At commit 2928e2e the merge takes 1,560 fingers to 76 instances and 133,287 resistors to 100, and keeps all of the 7,371 fF. signoff's LVS accepts it as the block's extraction. The tests merge small netlists known by hand and the output group's extraction (`tests/test_merge.py`).
+At commit 2928e2e the merge reduced 1,560 fingers to 76 instances and 133,287 resistors to 100, and kept all of the 7,371 fF. signoff's pex check passed with it as the block's extraction. The tests merge small netlists whose results they state beforehand, and the output group's extraction (`tests/test_merge.py`).
 
 The merge was compared once with Magic's own RC netlist, outside CI. The full cmsweep on Magic's netlist did not finish its first operating point within signoff's 30 minutes with ngspice's default solver, so `make magic-compare` runs signoff's cmsweep deck at tt with the common mode in 0.75 V steps (0, 0.75 and 1.5 V) and ngspice's KLU solver on both netlists (`python -m jurna.check.compare`). At commit 2928e2e it took 4 min 42 s on one core for Magic's netlist and under a second for the merged one:
 
@@ -233,7 +233,49 @@ pm_output misses at one of its 18 points, ff_hot with the output held at 1.3 V. 
 
 ## Timing
 
-TIMING_TABLE
+The first extracted block was timed in `.ci/run` on a clean clone of commit aa6db7a on two cores (`taskset -c 0,1`, an empty HOME), finding P5. The whole run took 1,362 s against the 60 minutes allowed, and it ended SIGNOFF OPEN with the faults 6 of 6 caught.
+
+| Step | Time (s) |
+|---|---|
+| tables | 274 |
+| netlist (the sizer and its phase-margin gate) | 44 |
+| layout, in all | 35 |
+| of it, placing and routing the block (`python -m jurna.layout.block`, the search itself 2.8 s) | 4 |
+| of it, Magic's RC extraction of the block (`signoff extract`) | 24 |
+| of it, the merge | 6 |
+| pytest | 232 |
+| layout check, groups and block | 6 |
+| signoff run | 692 |
+| report (prediction, step, margins) | 50 |
+
+Inside `signoff run` the checks took, by its report: DRC of the 13 cells in both decks 27.5 s, LVS and extraction 38.4 s together (signoff gives both the same time), the rows 297.5 s and the faults 393.2 s.
+
+The rows ran two ngspice processes at a time. Each corner's benches on the merged extraction took, as ngspice time summed over their runs (from the run files' times):
+
+| Corner | cmsweep (3 runs) | noise | supply | swing | startup | All |
+|---|---|---|---|---|---|---|
+| tt | 56.6 | 3.7 | 2.0 | 0.4 | 2.0 | 64.7 |
+| ss_hot | 51.6 | 6.2 | 3.2 | 0.4 | 1.4 | 62.8 |
+| ss_cold | 57.0 | 8.0 | 4.4 | 0.4 | 1.7 | 71.5 |
+| ff_hot | 41.2 | 5.7 | 3.2 | 0.4 | 1.5 | 52.1 |
+| ff_cold | 54.0 | 6.6 | 3.7 | 0.4 | 1.4 | 66.0 |
+| sf_hot | 45.4 | 6.1 | 3.4 | 0.3 | 1.4 | 56.5 |
+| sf_cold | 56.3 | 8.4 | 4.6 | 0.5 | 1.6 | 71.4 |
+| fs_hot | 41.4 | 5.6 | 3.5 | 0.4 | 1.5 | 52.3 |
+| fs_cold | 52.6 | 7.1 | 3.7 | 0.4 | 1.4 | 65.2 |
+
+The offset row's 40 samples at tt took 13.1 s. Each fault's copy took, from its first to its last file:
+
+| Fault | Build | Time (s) |
+|---|---|---|
+| tail_quarter | `make sizer layout`, then gbw at nine corners | 219.9 |
+| startup_removed | `make sizer layout`, then startup at nine corners | 98.7 |
+| pair_finger_moved | `make groups block`, then the layout check | 66.6 |
+| guard_ring_segment | `make groups block`, then the layout check | 66.2 |
+| tables_swapped | the prediction check at tt on the merged extraction | 54.4 |
+| fco_width_for_length | the same | 54.7 |
+
+Routing, extraction and the merge add 34 s to `make layout`, and each copy that rebuilds the block pays them again. Against the clean-clone run of commit 78e9dcd, before the block was routed (790 s in all), the signoff step grew from 214 to 692 s, most of it in the rows on the extracted block and in the two faults that rebuild it.
 
 ## Pictures
 
