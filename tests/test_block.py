@@ -279,3 +279,15 @@ def test_the_report_gives_the_input_lengths_side_by_side(built):
     for net in ("INP", "INN"):
         assert f"| {net} | {data['inputs']['lengths_um'][net]:.2f} |" in text
     assert data["inputs"]["spread"] <= bl.INPUT_SPREAD
+
+
+# LAYOUT CHECK ON THE BLOCK
+
+def test_the_built_block_passes_the_layout_check_where_its_groups_stand(built):
+    from jurna.layout.check import read_matches, run
+    out, _ = built
+    passed, lines, results = run([str(out)], {"r2r_opamp": read_matches(BUILD / "gds" / "matches.json")["r2r_opamp"]})
+    assert passed, "\n".join(lines)
+    assert results[0].worst_offset <= 5
+    assert len(results[0].matches) == 9
+    assert results[0].access is None

@@ -1,6 +1,6 @@
 # Benches
 
-Each row of the specification names its bench. The benches are plain ngspice decks in `benches/` that instantiate `r2r_opamp` (ports VDD VSS INP INN OUT), take the supply from `{vdd}` and the load from `{cload}` and `{rload}` to a mid-supply source, and print their figures as `name = value`. They are listed as `[[bench]]` entries of `signoff/r2r_opamp.toml`, and `signoff run` runs them on the schematic of `r2r_opamp` at the nine corners until the block is laid out (figures in `doc/sizer.md`). No row reads the step and margins benches, so `signoff run` leaves them out and `make report` runs them.
+Each row of the specification names its bench. The benches are plain ngspice decks in `benches/` that instantiate `r2r_opamp` (ports VDD VSS INP INN OUT), take the supply from `{vdd}` and the load from `{cload}` and `{rload}` to a mid-supply source, and print their figures as `name = value`. They are listed as `[[bench]]` entries of `signoff/r2r_opamp.toml`, and `signoff run` runs them on the merged extraction of the routed `r2r_opamp` at the nine corners (figures in `doc/layout.md`). No row reads the step and margins benches, so `signoff run` leaves them out and `make report` runs them, the step bench on the merged extraction and the margins bench on the schematic.
 
 | Bench | Circuit | Figures |
 |---|---|---|

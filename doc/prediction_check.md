@@ -81,7 +81,7 @@ The check cannot run, and exits 2, when:
 
 A miss that we accept for now is listed in `signoff/pending` as `study:FIGURE_prediction_CORNER`, with FIGURE one of `gbw`, `noise_1k` or `noise_100k` (for example `study:gbw_prediction_ss_cold`), or `share_1k_DEVICE` or `share_100k_DEVICE` at tt (for example `study:share_1k_MP3_prediction_tt`). A listed miss is printed as such and does not fail the check. A listed row whose figure now agrees is printed as met, and the check fails until the row is removed. A listed row of a corner that the second form did not simulate is printed as not compared, and is neither a miss nor met.
 
-`check:prediction_extracted` stands in the pending list while the block is not laid out, so the list shows that the bars are not yet held against extraction. The check fails on schematic figures without that row, and on extracted figures with it.
+`check:prediction_extracted` stood in the pending list while the block was not laid out, so the list showed that the bars were not yet held against extraction. The check fails on schematic figures without that row, and on extracted figures with it. The row left the list once the block was routed: in `make check-prediction` after `signoff run` at commit 17fca11 the worst GBW error on the merged extraction is +10.3% at ss_cold and the worst noise errors are -1.04 dB at 1 kHz and -1.24 dB at 100 kHz, both at sf_cold. `make check-prediction-tt`, which the planted faults of the prediction run, now simulates the merged extraction too.
 
 ## Planted faults
 
