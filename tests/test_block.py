@@ -232,7 +232,7 @@ def net_region(path, net, layer):
         l2n.connect(metals[name])
         l2n.connect(metals[name], text)
     vias = [l2n.make_layer(layout.layer(*spec), f"via{index}")
-            for index, spec in enumerate((ly.VIA1, (69, 44)), 1)]
+            for index, spec in enumerate((ly.VIA1, ly.VIA2), 1)]
     for via, (lower, upper) in zip(vias, (("met1", "met2"), ("met2", "met3"))):
         l2n.connect(via)
         l2n.connect(metals[lower], via)

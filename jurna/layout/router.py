@@ -52,8 +52,6 @@ VIA3_SPACE = 200          # via3.2
 VIA3_MET3 = (60, 90)      # via3.4, via3.5
 VIA3_MET4 = (65, 65)      # m4.3
 
-VIA2_LAYER = (69, 44)
-
 
 class RouterError(ValueError):
     pass
@@ -98,7 +96,7 @@ METALS = (Metal("met1", ly.MET1, True, 1, MET1_WIDTH, MET1_SPACE, MET1_WIDE_SPAC
           Metal("met3", ly.MET3, True, 2, MET3_WIDTH, MET3_SPACE, MET3_WIDE_SPACE, MET3_AREA),
           Metal("met4", ly.MET4, False, 2, MET4_WIDTH, MET4_SPACE, MET4_WIDE_SPACE, MET4_AREA))
 VIAS = (Via("via1", ly.VIA1, VIA1_SIZE, VIA1_SPACE, VIA1_MET1, VIA1_MET2),
-        Via("via2", VIA2_LAYER, VIA2_SIZE, VIA2_SPACE, VIA2_MET2, VIA2_MET3),
+        Via("via2", ly.VIA2, VIA2_SIZE, VIA2_SPACE, VIA2_MET2, VIA2_MET3),
         Via("via3", ly.VIA3, VIA3_SIZE, VIA3_SPACE, VIA3_MET3, VIA3_MET4))
 LAYER_INDEX = {metal.name: index for index, metal in enumerate(METALS)}
 
