@@ -139,14 +139,14 @@ check-prediction-tt: noise-shares
 	$(PREDICTION) --values $(SIM_DIR).cmsweep/spec/values.csv $(SIM_DIR).noise/spec/values.csv --corners tt
 
 # The step bench runs on the merged extraction of the routed block, and no
-# peak current may pass the one that the router sized its wires for
+# peak current may overload the narrowest routed wire of its net
 step:
 	mkdir -p build/reports
 	for corner in $(STEP_CORNERS); do \
 		$(SIM) step --corner $$corner > build/reports/sim_step_$$corner.txt || exit 1; \
 	done
 	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md \
-		--netlist "the merged extraction of the routed block" --currents specs/r2r_opamp.currents.toml
+		--netlist "the merged extraction of the routed block" --routing build/reports/routing.json
 
 # CURRENTS, OUTSIDE CI
 # The step bench's peak currents on the merged extraction of the routed

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import pytest
@@ -75,9 +76,14 @@ def test_a_corner_given_twice_fails(tmp_path):
 # tt peaks at 0.15 mA on OUT and 0.43 mA on the supply, ff_cold at 0.2 and
 # 0.41 mA, so OUT's worst is ff_cold and the supply's tt.
 
-def sized(tmp_path, out=0.2, supply=0.43):
-    path = tmp_path / "currents.toml"
-    path.write_text(f"[peak_ma]\nOUT = {out}\nVDD = {supply}\nVSS = {supply}\n")
+def routing(tmp_path, out=300, supply=300, drop=None):
+    """Routing data with every metal of a net at one width (nm)."""
+    nets = {net: {"width_nm": {layer: width for layer in ("met1", "met2", "met3", "met4")}}
+            for net, width in (("OUT", out), ("VDD", supply), ("VSS", supply))}
+    if drop:
+        del nets[drop[0]]["width_nm"][drop[1]]
+    path = tmp_path / "routing.json"
+    path.write_text(json.dumps({"nets": nets}))
     return path
 
 
@@ -89,31 +95,43 @@ def test_the_highest_peak_of_each_net_is_kept_in_either_order(order):
     assert found["VDD"] == found["VSS"] == (0.43, "tt")
 
 
-def test_peaks_at_the_sized_currents_pass_and_just_past_them_fail(tmp_path):
+# A wire's capacity is its width times 2.8 mA/um on met1 and met2, its
+# narrowest metals: 300 nm carries 0.84 mA. OUT peaks at 0.2 mA, so a wire
+# of 80 nm (0.224 mA) carries it and one of 70 nm (0.196 mA) does not. The
+# supplies peak at 0.43 mA: 160 nm carries 0.448 mA and 150 nm 0.42 mA.
+def test_a_peak_just_past_its_narrowest_wire_fails(tmp_path):
     runs = [step.read_run(CASES / f"{corner}.txt") for corner in ("tt", "ff_cold")]
-    step.check_currents(runs, step.read_currents(sized(tmp_path)))
-    with pytest.raises(step.StepError, match="OUT 0.2 mA at ff_cold against 0.1999 mA"):
-        step.check_currents(runs, step.read_currents(sized(tmp_path, out=0.1999)))
-    with pytest.raises(step.StepError, match="VDD 0.43 mA at tt against 0.4299 mA"):
-        step.check_currents(runs, step.read_currents(sized(tmp_path, supply=0.4299)))
+    assert step.read_capacity(routing(tmp_path))["OUT"] == pytest.approx(0.84)
+    step.check_capacity(runs, step.read_capacity(routing(tmp_path, out=80, supply=160)))
+    with pytest.raises(step.StepError, match="OUT 0.2 mA at ff_cold against 0.196 mA"):
+        step.check_capacity(runs, step.read_capacity(routing(tmp_path, out=70, supply=160)))
+    with pytest.raises(step.StepError, match="VDD 0.43 mA at tt against 0.42 mA"):
+        step.check_capacity(runs, step.read_capacity(routing(tmp_path, out=80, supply=150)))
 
 
-def test_written_currents_read_back(tmp_path):
+def test_met3_carries_more_than_met1_of_one_width(tmp_path):
+    path = tmp_path / "routing.json"
+    widths = {"met1": 300, "met2": 300, "met3": 100, "met4": 300}
+    path.write_text(json.dumps({"nets": {net: {"width_nm": widths} for net in ("OUT", "VDD", "VSS")}}))
+    # 100 nm of met3 at 6.8 mA/um is 0.68 mA, under met1's 0.84 mA
+    assert step.read_capacity(path)["OUT"] == pytest.approx(0.68)
+
+
+def test_written_currents_name_each_peak_and_its_corner():
     runs = [step.read_run(CASES / f"{corner}.txt") for corner in ("tt", "ff_cold")]
-    path = tmp_path / "written.toml"
-    path.write_text(step.currents_text(runs, "the cases"))
-    assert step.read_currents(path) == {"OUT": 0.2, "VDD": 0.43, "VSS": 0.43}
+    text = step.currents_text(runs, "the cases")
+    assert "OUT = 0.2    # ff_cold" in text and "VDD = 0.43    # tt" in text
 
 
-@pytest.mark.parametrize("text", ["", "[peak_ma]\nOUT = 0.2\nVDD = 0.4\n", "[peak_ma]\nOUT = 0\nVDD = 1\nVSS = 1\n",
-                                  "[peak_ma]\nOUT = \"high\"\nVDD = 1\nVSS = 1\n", "[peak_ma\n"])
-def test_a_missing_or_garbled_currents_file_fails(tmp_path, text):
-    path = tmp_path / "currents.toml"
-    path.write_text(text)
-    with pytest.raises(step.StepError):
-        step.read_currents(path)
+def test_missing_or_garbled_routing_data_fails(tmp_path):
     with pytest.raises(step.StepError, match="missing"):
-        step.read_currents(tmp_path / "none.toml")
+        step.read_capacity(tmp_path / "none.json")
+    with pytest.raises(step.StepError, match="no width of VSS"):
+        step.read_capacity(routing(tmp_path, drop=("VSS", "met2")))
+    path = tmp_path / "garbled.json"
+    path.write_text("{ nets")
+    with pytest.raises(step.StepError, match="garbled"):
+        step.read_capacity(path)
 
 
 def test_a_run_without_its_peak_current_fails(tmp_path):

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import re
 import sys
@@ -12,7 +13,7 @@ PAIR = re.compile(r"^(\w+)=(\S+)$")
 
 
 # The router sizes the wires of OUT and the supplies from the peak currents
-# of this bench, which a later run must not exceed
+# of this bench, and no later run may overload them
 CURRENTS = {"OUT": "out_peak_ma", "VDD": "supply_peak_ma", "VSS": "supply_peak_ma"}
 
 
@@ -95,31 +96,37 @@ def currents_text(runs, run):
     return "\n".join(lines) + "\n"
 
 
-def read_currents(path):
-    import tomllib
+def read_capacity(path):
+    """The current (mA) that the narrowest routed wire of OUT and of each
+    supply carries, from the routing data of python -m jurna.layout.block:
+    its width on each metal times the kit's current density there."""
+    from ..layout.block import DENSITY
     path = Path(path)
     if not path.is_file():
-        raise StepError(f"{path} is missing")
+        raise StepError(f"{path} is missing: run make block")
     try:
-        table = tomllib.loads(path.read_text())["peak_ma"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
+        nets = json.loads(path.read_text())["nets"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise StepError(f"{path} is garbled ({type(error).__name__} {error})") from None
     found = {}
     for net in CURRENTS:
-        value = table.get(net)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise StepError(f"{path}: peak_ma.{net} = {value!r} is no current")
-        found[net] = float(value)
+        try:
+            widths = nets[net]["width_nm"]
+            found[net] = min(widths[layer] / 1000 * DENSITY[layer] for layer in DENSITY)
+        except (KeyError, TypeError) as error:
+            raise StepError(f"{path}: no width of {net} on every metal ({type(error).__name__} {error})") from None
+        if not found[net] > 0:
+            raise StepError(f"{path}: {net} carries {found[net]:g} mA")
     return found
 
 
-def check_currents(runs, sized):
-    """Every peak current of these runs must stay at or below the one that
-    the wires were sized for."""
-    over = [f"{net} {value:.4g} mA at {where} against {sized[net]:.4g} mA"
-            for net, (value, where) in peaks(runs).items() if value > sized[net]]
+def check_capacity(runs, capacity):
+    """Every peak current of these runs must stay within what the net's
+    narrowest routed wire carries."""
+    over = [f"{net} {value:.4g} mA at {where} against {capacity[net]:.4g} mA"
+            for net, (value, where) in peaks(runs).items() if value > capacity[net]]
     if over:
-        raise StepError("a peak current is above the one the wires were sized for: " + ", ".join(over))
+        raise StepError("a peak current is above what its narrowest routed wire carries: " + ", ".join(over))
 
 
 def report(runs, netlist):
@@ -148,7 +155,8 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="signoff sim output of the step bench, one per corner")
     parser.add_argument("--out", required=True)
     parser.add_argument("--netlist", default="schematic (the block is not laid out yet)")
-    parser.add_argument("--currents", help="the peak currents that the wires were sized for, which no run may pass")
+    parser.add_argument("--routing", help="the routing data of the block, whose narrowest wire of OUT and of each "
+                                          "supply no peak current may overload")
     parser.add_argument("--write-currents", help="write the runs' peak currents here")
     args = parser.parse_args(argv)
     try:
@@ -158,8 +166,8 @@ def main(argv=None):
             raise StepError(f"a corner is given twice: {', '.join(corners)}")
         for where, figures in runs:
             check_worst(where, figures)
-        if args.currents:
-            check_currents(runs, read_currents(args.currents))
+        if args.routing:
+            check_capacity(runs, read_capacity(args.routing))
         if args.write_currents:
             Path(args.write_currents).write_text(currents_text(runs, args.netlist))
     except StepError as error:

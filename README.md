@@ -44,7 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 | `make layout-check` | the project's layout check on every built group and on the routed block (centroids and gate areas of every match, the gate nets in a match's rows, end dummies, guard rings, and each group net's met2 corridor to its outline), report in `build/reports/layout_check.txt` |
 | `make signoff` | `signoff run signoff/r2r_opamp.toml`, report in `build/signoff/r2r_opamp/report.json` |
 | `make sizer` | the sizer again from the built tables, without remaking them (used by the planted faults) |
-| `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`), the step bench through `signoff sim` on the merged extraction at tt, ss_hot, ff_cold and ff_hot (`build/reports/step.md`), which fails when a peak current passes the one that the router sized its wires for, and `make margins` |
+| `make report` | the noise_shares bench through `signoff sim` at tt, the prediction check on the last `signoff run` (`build/reports/prediction_check.md`), the step bench through `signoff sim` on the merged extraction at tt, ss_hot, ff_cold and ff_hot (`build/reports/step.md`), which fails when a peak current passes what the narrowest routed wire of its net carries, and `make margins` |
 | `make currents` | the step bench on the merged extraction at the same corners, writing the peak currents that the router sizes the wires of OUT and the supplies from (`specs/r2r_opamp.currents.toml`, not run by `make test`) |
 | `make magic-compare` | cmsweep at tt on Magic's own RC netlist of the block and on the merged extraction, the common mode in 0.75 V steps, into `build/reports/compare/compare.md` (about five minutes on one core, not run by `make test`) |
 | `make margins` | the margins bench through `signoff sim` at the nine corners, then the saturation margin check, which fails when a device in the signal path keeps less than 50 mV (`build/reports/margins.md`) |

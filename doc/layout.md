@@ -142,7 +142,7 @@ The tests route small cases whose answers they work out beforehand: a straight n
 
 ## Wire widths
 
-The router sizes the wires of OUT and the supplies from their peak currents in the step bench, `out_peak_ma` and `supply_peak_ma`. `make currents` (outside CI) runs the step bench at tt, ss_hot, ff_cold and ff_hot on the merged extraction and writes them to `specs/r2r_opamp.currents.toml`, and `make report` runs the bench again and fails if a peak has grown past that file. A width is the peak current over the average DC current density at Tj = 90 C that the kit's technology LEF gives (`DCCURRENTDENSITY`, 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and met4), and never less than the router's 0.3 um wire.
+The router sizes the wires of OUT and the supplies from their peak currents in the step bench, `out_peak_ma` and `supply_peak_ma`. `make currents` (outside CI) runs the step bench at tt, ss_hot, ff_cold and ff_hot on the merged extraction and writes them to `specs/r2r_opamp.currents.toml`, and `make report` runs the bench again and fails if a peak passes what the narrowest routed wire of its net carries, its width on each metal times the density below (`build/reports/routing.json`). A width is the peak current over the average DC current density at Tj = 90 C that the kit's technology LEF gives (`DCCURRENTDENSITY`, 2.8 mA/um on met1 and met2 and 6.8 mA/um on met3 and met4), and never less than the router's 0.3 um wire.
 
 | Net | Peak current (mA) | Width needed on met1 and met2 (um) | Width drawn (um) |
 |---|---|---|---|
