@@ -152,11 +152,7 @@ step:
 # The step bench's peak currents on the merged extraction of the routed
 # block, which the router sizes the wires of OUT and the supplies from. Run
 # again when the sizes or the layout change.
-currents:
-	mkdir -p build/reports
-	for corner in $(STEP_CORNERS); do \
-		$(SIM) step --corner $$corner > build/reports/sim_step_$$corner.txt || exit 1; \
-	done
+currents: step
 	$(PYTHON) -m jurna.check.step $(STEP_CORNERS:%=build/reports/sim_step_%.txt) --out build/reports/step.md \
 		--netlist "the merged extraction of the routed block" --write-currents specs/r2r_opamp.currents.toml
 

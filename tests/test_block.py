@@ -105,21 +105,28 @@ def placed_block():
     return top, placed, block
 
 
-def test_the_placed_pins_keep_off_the_rails():
+def drawn_pins():
+    """The block's pins as placed, the supply shapes drawn around them, and
+    the outline."""
     top, placed, block = placed_block()
     pins = bl.place_pins(block, placed)
-    shapes = bl.supplies(top, block, placed, pins)
+    return pins, bl.supplies(top, block, placed, pins), block
+
+
+def moved_inp(pins, box):
+    return [pin for pin in pins if pin.net != "INP"] + [bl.Pin("INP", box)]
+
+
+def test_the_placed_pins_keep_off_the_rails():
+    pins, shapes, block = drawn_pins()
     bl.check_pins(pins, shapes, block)
 
 
 def test_a_signal_pin_placed_on_a_rail_is_refused():
-    top, placed, block = placed_block()
-    pins = bl.place_pins(block, placed)
-    shapes = bl.supplies(top, block, placed, pins)
-    inp = next(pin for pin in pins if pin.net == "INP")
-    # The VSS pin's place on the bottom rail
+    pins, shapes, block = drawn_pins()
+    # Beside the VSS pin, on the bottom rail
     vss = next(pin for pin in pins if pin.net == "VSS")
-    moved = [pin for pin in pins if pin is not inp] + [bl.Pin("INP", vss.box.moved(kdb.Vector(-4 * bl.PIN_W, 0)))]
+    moved = moved_inp(pins, vss.box.moved(kdb.Vector(-4 * bl.PIN_W, 0)))
     with pytest.raises(bl.BlockError, match="the pin INP .* lies on the VSS rail"):
         bl.check_pins(moved, shapes, block)
 
@@ -129,11 +136,9 @@ def test_a_signal_pin_placed_on_a_rail_is_refused():
 # step less.
 @pytest.mark.parametrize("shift, refused", [(620, False), (625, True)])
 def test_a_pin_just_inside_the_rail_spacing_is_refused(shift, refused):
-    top, placed, block = placed_block()
-    pins = bl.place_pins(block, placed)
-    shapes = bl.supplies(top, block, placed, pins)
+    pins, shapes, block = drawn_pins()
     inp = next(pin for pin in pins if pin.net == "INP")
-    moved = [pin for pin in pins if pin is not inp] + [bl.Pin("INP", inp.box.moved(kdb.Vector(shift, 0)))]
+    moved = moved_inp(pins, inp.box.moved(kdb.Vector(shift, 0)))
     if refused:
         with pytest.raises(bl.BlockError, match="within 300 nm"):
             bl.check_pins(moved, shapes, block)
@@ -142,11 +147,9 @@ def test_a_pin_just_inside_the_rail_spacing_is_refused(shift, refused):
 
 
 def test_a_pin_off_the_edge_is_refused():
-    top, placed, block = placed_block()
-    pins = bl.place_pins(block, placed)
-    shapes = bl.supplies(top, block, placed, pins)
+    pins, shapes, block = drawn_pins()
     inp = next(pin for pin in pins if pin.net == "INP")
-    moved = [pin for pin in pins if pin is not inp] + [bl.Pin("INP", inp.box.moved(kdb.Vector(0, -bl.STEP)))]
+    moved = moved_inp(pins, inp.box.moved(kdb.Vector(0, -bl.STEP)))
     with pytest.raises(bl.BlockError, match="not on the block's edge"):
         bl.check_pins(moved, shapes, block)
 
