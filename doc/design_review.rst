@@ -163,7 +163,7 @@ The review of the phase-margin gate and the random draw found four more items (R
 Repairs after probing the build of commit 7464fc4
 -------------------------------------------------
 
-The build of commit 7464fc4 was probed as a new user would, and with random and targeted edits of the layout. Six items followed (U). Each has its test or run here.
+The build of commit 7464fc4 was probed as a new user would, and with random and targeted edits of the layout. Six items followed (U), and U7 came from a probe of the routed block at commit ac97255. Each has its test or run here.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,10 @@ The build of commit 7464fc4 was probed as a new user would, and with random and 
      - Five notes no longer held
      - the groups that ``make layout`` drew and the placement that ``make floorplan`` wrote at commit 7464fc4, read against the layout and sizer notes, the floorplan's and the sizer's comments and the README
      - mended: the bias group holds 24 devices, sum_bottom stands level with the tail and sum_top mostly beside pair_p, MP3 and MP4 have 158 fingers each, MNO is low-threshold, and the README lists ``make floorplan`` in its targets and in ``make test``
+   * - U7
+     - Notes misled on supply and corner crossings
+     - the README's Specification and the benches note's Corner crossings
+     - mended: no supply tolerance is claimed, and the crossings table is named as the be6aa10 netlist's, not run on the built block
 
 Review of the router plan
 -------------------------

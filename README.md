@@ -56,3 +56,5 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/r2r_opamp.toml` is 
 ## Specification
 
 The limits are locked in `signoff/r2r_opamp.limits.toml` and the study's own numbers in `specs/r2r_opamp.toml`. Both are copies of the locked files and are never edited here. `signoff run` compares them with the lock.
+
+Every row is held at a supply of exactly 1.5 V, the one supply of the specification, and no supply tolerance is claimed. A run with the supply 10% low (1.35 V), which is not part of `make test`, failed the gain row at ss_cold and sf_cold and the gbw row at ss_cold.

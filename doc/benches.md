@@ -129,7 +129,7 @@ The slowest edge is the rising one at ss_hot, 2.28 V/us and 307 ns to 0.1%.
 
 ## Corner crossings
 
-`make crossings` runs the benches of every binding row at four corners of `signoff/crossings.toml` that set the passives against the transistors: ss with low resistors and capacitors at -40 and 125 C, and ff with high ones at -40 and 125 C. It ran once on the netlist of commit be6aa10, outside CI. Every binding row holds at all four.
+`make crossings` runs the benches of every binding row at four corners of `signoff/crossings.toml` that set the passives against the transistors: ss with low resistors and capacitors at -40 and 125 C, and ff with high ones at -40 and 125 C. It ran once on the netlist of commit be6aa10, outside CI, and every binding row held at all four. The table gives that netlist. The crossings have not been run on the block as built (the netlist of commit 7464fc4, extracted), so the table does not give its margins or its worst corners.
 
 | Row | Worst | Corner |
 |---|---|---|
@@ -142,7 +142,7 @@ The slowest edge is the rising one at ss_hot, 2.28 V/us and 307 ns to 0.1%.
 | iq | 154.3 uA | ss_hot_low_rc |
 | startup | 0 us | every crossing |
 
-The phase margin is the thinnest, 1.4 degrees over the limit at ss_hot_low_rc, where the low capacitors and the larger bias current of the low resistor both raise the crossing. No crossing is kept as a row of the project's configuration, because none misses a binding row.
+On that netlist the phase margin was the thinnest, 1.4 degrees over the limit at ss_hot_low_rc, where the low capacitors and the larger bias current of the low resistor both raise the crossing. No crossing is kept as a row of the project's configuration, because none missed a binding row there.
 
 ## Review rules
 
